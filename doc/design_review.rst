@@ -1,0 +1,184 @@
+Design review
+=============
+
+The architecture review found seventeen faults in the plan, each with a failing case and a fix. The table gives, for each, the test or run that covers it in the project. A row whose part is not built says so. The stage-1 rows are those of ``signoff/vga.toml``, run at the five locked corners on the extracted netlist.
+
+Architecture review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A gain that follows one generator current, (1+y)^2p, misses the dB-linear law by 6.6 to 14 dB over 48 dB of span.
+     - blocks gain_linearity
+     - The tail mirrors I1 and the load carries a·I2 − b·I1, so the stage gain follows a ratio of currents.
+     - For stage 1, the gain-law run of the stage description (21 values of y at every corner). The VGA's gain bench is not built yet.
+   * - 2
+     - Stage 1 cannot pass 0.5 V peak differential at the code nearest 0 dB with a starved tail.
+     - blocks hd3, output_swing
+     - Split-tail ``res_high_po`` degeneration with a triode bypass, a tail of about 290 µA at the lowest setting.
+     - Rows ``stage1_hd3_low`` and ``stage1_hd3_code2``.
+   * - 3
+     - The post amplifier's HD3 at a 1.5 mA tail.
+     - blocks hd3
+     - A tail of about 2.5 mA set by a voltage across ``res_high_po``.
+     - Not built yet (``vga_post``).
+   * - 4
+     - A sign-only SAR search leaves a whole LSB.
+     - blocks offset
+     - The half-step cell ``TH`` during the search.
+     - Not built yet (trim DAC and SAR routine).
+   * - 5
+     - A trim range sized from clipped offsets.
+     - blocks offset
+     - Input-referred offsets from a DC search, converted per corner.
+     - Not built yet (``tanvo.trim``).
+   * - 6
+     - A generator current that follows the diode stack, and a sum I1 + I2 that grows with code.
+     - blocks supply_current, gain_min, gain_max
+     - A replica loop sets the generator's mid-code current, and the supply takes the worst code.
+     - Not built yet (``vga_expgen``). The stage benches already feed I0 from a voltage across ``res_high_po``.
+   * - 7
+     - The PTAT corner factor was 1.45, not 1.50.
+     - blocks supply_current
+     - The supply budget uses 1.50 for PTAT blocks and 1.15 for the V/R-biased ones.
+     - Row ``stage1_supply`` for stage 1. The ``supply`` bench and the bias cell are not built yet.
+   * - 8
+     - Losing the trim DAC's MSB is caught by the offset row only by chance.
+     - blocks the faults check
+     - A ``trim_range`` row, and a cut at a device terminal.
+     - Not built yet (trim DAC).
+   * - 9
+     - About 390 ngspice starts do not finish within the hour on two cores.
+     - blocks CI
+     - The budget is counted for two cores and CI runs the sign-off whole.
+     - The two-core timing of a full ``signoff run`` in the README.
+   * - 10
+     - The output pole falls short at ss_hot.
+     - blocks bandwidth
+     - The output pole is sized at ss_hot.
+     - Not built yet (``vga_post``).
+   * - 11
+     - A ``pfet_01v8`` bias loop amplifier has no headroom at ss_cold.
+     - blocks start-up and bias
+     - A ``pfet_01v8_lvt`` input pair.
+     - Not built yet (``vga_bias``).
+   * - 12
+     - A MIM across the post amplifier's sense resistors loads the output.
+     - degrades bandwidth
+     - The compensation sits at the error amplifier's output.
+     - Not built yet (``vga_post``). In stage 1 the capacitors across the sense resistors are kept at 2.5 µm square, since they load each output through the common-mode node.
+   * - 13
+     - The stage gain span was counted with a linear law and a load that the chain cannot have.
+     - blocks gain_max
+     - The load current a·I2 − b·I1 falls about tenfold over the control range.
+     - Rows ``stage1_gain_low``, ``stage1_gain_high`` and ``stage1_bandwidth``, and the gain-law run.
+   * - 14
+     - A bypass driven from I1 changes its conductance only twofold.
+     - blocks gain_max, or gain_min and hd3
+     - The bypass replica carries a mirror of the share current less a dead band, with its source on the midpoint of the degeneration.
+     - Rows ``stage1_gain_low``, ``stage1_gain_high`` and ``stage1_hd3_low`` with the bypass in place, and the gain-law run.
+   * - 15
+     - HD3 shares add in amplitude, and PTAT tails shrink at ss_cold.
+     - blocks hd3
+     - A budget of -53 dBc for each variable stage, and tails that follow a voltage across ``res_high_po``.
+     - Rows ``stage1_hd3_low`` and ``stage1_hd3_code2``. In the benches I0 is an ideal voltage across a ``res_high_po`` resistor.
+   * - 16
+     - The lowest code cannot sit within half a step of 0 dB.
+     - blocks gain_min, or hd3 at ss_cold
+     - Each stage holds its HD3 share at the codes that can be nearest 0 dB.
+     - Rows ``stage1_hd3_low`` (code 0) and ``stage1_hd3_code2`` (code 2). Code 1 is not run.
+   * - 17
+     - A CMFB that moves the follower current moves the peaking zero.
+     - degrades bandwidth, group delay, CMFB stability
+     - Revised in the stage as built: the follower carries the load-law current and the level is moved by a header, not by the follower (see below).
+     - Rows ``stage1_bandwidth``, ``stage1_peaking``, ``stage1_cmfb_step`` and ``stage1_cm_after_step``.
+
+Stage common-mode control
+-------------------------
+
+The plan holds each stage's output level by steering a correction current through the resistor between the active-inductor follower and the load gate, with the follower at a fixed current. The built stage does three things differently.
+
+The loads' sources and their well sit on a node ``VSRC`` fed from VDD by a PMOS header. A level amplifier compares the main output common mode with the reference ``VCM`` and drives the header. Single-device runs showed the uncorrected level moving from about 1.09 V at the lowest setting at ss_cold to 1.63 V at the highest at ff_hot. Moving 0.6 V through the follower resistor costs 0.6 V over that resistor on each side, while the resistor must stay at 1 to 4 kΩ for the peaking, which is 150 to 460 µA a side against a 0.86 mA stage.
+
+The share sources are driven by a second amplifier, which holds the main output common mode equal to the output of a quarter-scale replica half circuit. The replica's load carries a quarter of the target load current a·I2 − b·I1, formed once in a generator. The main loads therefore carry the target current instead of the open-loop difference between the tail and the share sources.
+
+The follower sinks mirror the generator's output, so the follower carries the load's target current and the ratio of follower gm to load gm, which sets the peaking, holds over the control range. A fixed follower peaks by 7.8 to 10.1 dB at the lowest setting in the review's runs.
+
+One reviewer, given the plan, the faults above, the second review's cases and this change, tried to break the schematic by simulation. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 46
+
+   * - #
+     - Case found
+     - Severity
+     - Status
+   * - R1
+     - At the lowest settings the load gates sit at 0.08 to 0.11 V, so the follower sinks are in triode and the followers carry 80 to 106 µA of a 150 to 167 µA target. HD3 suffers by 4 to 11 dB at tt and the cold corners.
+     - blocks HD3
+     - Open. HD3 fails at tt and the cold corners, and the rows stay in the pending list. The load width, the follower share of the load current and the stage common mode are variables of the stage sizing search.
+   * - R2
+     - Peaking moves over the code, worst where the sinks leave triode before the bypass turns on, 3.3 dB at ff_cold.
+     - blocks peaking
+     - Mended in the first sizing by doubling the bypass feed, which moves the bypass turn-on ahead of that region. The schematic peaks by 0.89 dB at most. Row ``stage1_peaking``.
+   * - R3
+     - The 20 µA common-mode step rings at about 250 MHz with 13 to 54% overshoot, through the shared ``VSRC`` node.
+     - blocks the CMFB step row
+     - Mended by a resistor in series with the level loop's compensation capacitor (``RZE``), which adds a zero, and by larger compensation capacitors. The schematic overshoots by 8 to 11%. Row ``stage1_cmfb_step``.
+   * - R4
+     - At the highest setting at the cold corners the share amplifier's output reaches the bottom of its range, and the main load carries 26% more than the replica.
+     - blocks gain_high at ff_cold
+     - Open. With the level amplifier sensing the main output (R6), the schematic gives 18.54 dB at ff_cold, 0.04 dB above the row. The share amplifier's output range is left to the stage sizing search.
+   * - R5
+     - Under mismatch the top-setting load current spreads by σ ≈ 50%, mostly from the small generator mirrors. Seven of 16 samples fall below 18.5 dB at tt.
+     - degrades gain_high, defeats part of the change
+     - Open. Row ``stage1_gain_high_mismatch`` (10 samples at tt) holds it and is unmet. The generator's mirrors need area, or the difference a·I2 − b·I1 must be formed where errors do not grow fivefold.
+   * - R6
+     - At the lowest setting the share loop can act only one way, so after the step the output stays 41 to 65 mV high.
+     - blocks the output CM row after a disturbance
+     - Mended by letting the level amplifier sense the main output common mode instead of the replica's, so the header holds the level whatever the share loop does. After the step the schematic settles within 7.3 mV. Row ``stage1_cm_after_step``.
+   * - R7
+     - A full-range code step swings the output common mode to 0.08 V and 1.6 V for up to 200 ns.
+     - degrades, no row
+     - Open. It matters once the AGC loop moves the code. No row yet.
+   * - R8
+     - The bypass feed and dead-band devices are minimum size, and in one of eight mismatch samples at ss_cold the bypass turns on at the lowest setting.
+     - blocks gain_low in that sample
+     - Open. The dead band is a variable of the stage sizing search. No mismatch row holds the lowest setting yet.
+
+The reviewer did not examine extracted parasitics, the trim DAC's standing current, noise, PSRR, group delay, the supply at ±5% or the crossed corners, and ran transients only, no loop-gain analysis.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Status
+   * - 1
+     - The top-setting load current is a small open-loop difference that mismatch can erase, and no row sees it.
+     - Partly mended. The share loop slaves the main load current to the replica, but the generator still forms a·I2 − b·I1 open loop (R5 above). Row ``stage1_gain_high_mismatch``, unmet.
+   * - 2
+     - A common-mode loop can oscillate at the high codes while every row passes, since no transient runs there.
+     - Handled for stage 1. The step bench runs at y = -y_max, 0 and +y_max at every corner. The VGA-level rows come with the post amplifier and the top level.
+   * - 3
+     - No bench powers the block up, so a start-up circuit that fails can pass.
+     - Not built yet. The bias cell's pending row carries the rule: a transient that ramps VDD from 0 V, fast and slow, at every corner, must reach the reference current and the output common mode.
+   * - 4
+     - The gain DAC biased from PTAT but the generator from V/R makes y move with the corner.
+     - Not built yet. The pending rows of the gain DAC and the generator carry the rule that the ladder reference, its half-scale offset and I0 all come from the voltage-over-``res_high_po`` reference. The stage benches already feed I1 and I2 from one such I0.
+   * - 5
+     - The trim DAC's standing 63.5 units per side upset the load current.
+     - Not built yet. The trim DAC's pending row carries the rule that a fixed opposite current from the same trim bias cancels the standing current, and both enter the stage benches once the DAC's unit current is known.

@@ -1,0 +1,99 @@
+"""The cells' benches, run on their schematic netlists outside the sign-off."""
+
+import math
+from pathlib import Path
+
+from tanvo import Error, fourier, kit, spice
+
+LIMITS = Path("signoff/vga.limits.toml")
+
+BENCHES = {
+    "stage1": {
+        "cells": ["cells/vga_stage1.spice"],
+        "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp"],
+        "law": "benches/stage1_law.sp",
+    },
+}
+
+
+class BenchError(Error):
+    pass
+
+
+def corners(names=None):
+    found = {corner.name: corner for corner in kit.corners(LIMITS)}
+    if not names:
+        return list(found.values())
+    unknown = [name for name in names if name not in found]
+    if unknown:
+        raise BenchError(f"no corner {unknown[0]} in {LIMITS} (corners: {', '.join(found)})")
+    return [found[name] for name in names]
+
+
+def block(name):
+    if name not in BENCHES:
+        raise BenchError(f"no benches for {name} (blocks: {', '.join(BENCHES)})")
+    return BENCHES[name]
+
+
+def post_for(deck):
+    return fourier.figures if "fourier " in Path(deck).read_text() else None
+
+
+def parameters(pairs):
+    """.param lines for NAME=VALUE pairs, which override the bench's own, since the last one wins."""
+    lines = []
+    for pair in pairs or []:
+        name, _, value = pair.partition("=")
+        if not name.isidentifier() or not value:
+            raise BenchError(f"{pair!r} is not NAME=VALUE")
+        lines.append(f".param {name}={value}")
+    return "".join(line + "\n" for line in lines)
+
+
+def simulate(name, corner_names, folder, workers=None, overrides=None):
+    """{(bench, corner): figures} for every bench of a block at the given corners."""
+    entry = block(name)
+    extra = parameters(overrides)
+    jobs, keys = [], []
+    for corner in corners(corner_names):
+        for deck in entry["benches"]:
+            bench = Path(deck).stem
+            body = spice.bench_body(deck, entry["cells"]) + extra
+            jobs.append(spice.Job(body, Path(folder) / corner.name / bench, corner, post=post_for(deck)))
+            keys.append((bench, corner.name))
+    return dict(zip(keys, spice.run_many(jobs, workers)))
+
+
+def law(name, corner_names, folder, workers=None):
+    """{corner: [(y, gain in dB)]} from the gain-law bench, which prints y_NN and gain_NN."""
+    entry = block(name)
+    body = spice.bench_body(entry["law"], entry["cells"])
+    chosen = corners(corner_names)
+    jobs = [spice.Job(body, Path(folder) / corner.name / "law", corner) for corner in chosen]
+    found = {}
+    for corner, values in zip(chosen, spice.run_many(jobs, workers)):
+        indices = sorted(key[5:] for key in values if key.startswith("gain_"))
+        if len(indices) < 3 or indices != [f"{index:02d}" for index in range(len(indices))]:
+            raise BenchError(f"the gain-law run at {corner.name} printed {len(indices)} gains, not a full sweep")
+        missing = [index for index in indices if f"y_{index}" not in values]
+        if missing:
+            raise BenchError(f"the gain-law run at {corner.name} printed no y_{missing[0]}")
+        found[corner.name] = [(values[f"y_{index}"], values[f"gain_{index}"]) for index in indices]
+    return found
+
+
+def straight_line_error(ys, gains):
+    """Span in dB and the largest distance from the least-squares line through gain against y."""
+    count = len(ys)
+    if count < 3 or count != len(gains):
+        raise BenchError("a straight-line fit needs three or more points of y and gain")
+    if not all(map(math.isfinite, [*ys, *gains])):
+        raise BenchError("a point of the sweep is not a finite number")
+    mean_y, mean_gain = sum(ys) / count, sum(gains) / count
+    spread = sum((y - mean_y) ** 2 for y in ys)
+    if spread == 0:
+        raise BenchError("a straight-line fit needs more than one value of y")
+    slope = sum((y - mean_y) * (gain - mean_gain) for y, gain in zip(ys, gains)) / spread
+    worst = max(abs(gain - (mean_gain + slope * (y - mean_y))) for y, gain in zip(ys, gains))
+    return max(gains) - min(gains), worst

@@ -1,0 +1,147 @@
+"""The tanvo command line."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from tanvo import Error, __version__, bench, netlist, sizes
+
+USAGE = 2
+FAILURE = 1
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(USAGE, f"{self.prog}: {message} (see {self.prog} --help)\n")
+
+
+def load_schema():
+    # the netlist writer owns the schema of the sizes file
+    try:
+        module = importlib.import_module("tanvo.netlist")
+    except ModuleNotFoundError as error:
+        if error.name != "tanvo.netlist":
+            raise
+        raise Error("the sizes schema is not defined yet (tanvo.netlist.SCHEMA)") from None
+    try:
+        return module.SCHEMA
+    except AttributeError:
+        raise Error("tanvo.netlist defines no SCHEMA") from None
+
+
+def check_sizes(arguments):
+    found = sizes.read(arguments.file, load_schema())
+    cells = found.cells.values()
+    count = {
+        "cell": len(cells),
+        "device": sum(len(cell.devices) for cell in cells),
+        "resistor": sum(len(cell.resistors) for cell in cells),
+        "capacitor": sum(len(cell.capacitors) for cell in cells),
+    }
+    parts = ", ".join(f"{number} {name}{'' if number == 1 else 's'}" for name, number in count.items())
+    print(f"{arguments.file}: {parts}, kit {found.kit.name}")
+    return 0
+
+
+def add_sizes(parser):
+    actions = parser.add_subparsers(dest="action", metavar="ACTION", required=True)
+    check = actions.add_parser("check", help="read the sizes file and check it against the schema")
+    check.add_argument("--file", type=Path, default=Path("design/sizes.toml"), help="default: %(default)s")
+    check.set_defaults(handler=check_sizes)
+
+
+def write_netlists(arguments):
+    changed = []
+    for cell in netlist.CELLS:
+        committed = arguments.out / f"{cell}.spice"
+        if arguments.check:
+            fresh = netlist.text(cell, arguments.sizes)
+            if not committed.is_file() or committed.read_text() != fresh:
+                changed.append(str(committed))
+        else:
+            print(netlist.write(cell, arguments.sizes, arguments.out))
+    if changed:
+        print(f"tanvo: {', '.join(changed)} differs from what {arguments.sizes} gives; run tanvo netlist", file=sys.stderr)
+        return FAILURE
+    return 0
+
+
+def add_netlist(parser):
+    parser.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"), help="default: %(default)s")
+    parser.add_argument("--out", type=Path, default=Path("cells"), help="default: %(default)s")
+    parser.add_argument("--check", action="store_true", help="compare the netlists in --out with fresh ones, write nothing")
+    parser.set_defaults(handler=write_netlists)
+
+
+def run_benches(arguments):
+    results = bench.simulate(arguments.block, arguments.corner, arguments.folder, arguments.workers, arguments.param)
+    failed = False
+    for (name, corner), found in results.items():
+        if isinstance(found, Exception):
+            print(f"{corner} {name}: failed, {found}")
+            failed = True
+            continue
+        print(f"{corner} {name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in sorted(found.items())))
+    return FAILURE if failed else 0
+
+
+def add_sim(parser):
+    parser.add_argument("block", help="the block whose benches run, such as stage1")
+    parser.add_argument("--corner", action="append", help="a corner of the limits file (repeat it); default: every corner")
+    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs; default: the cores")
+    parser.add_argument("--folder", type=Path, default=Path("build/sim"), help="default: %(default)s")
+    parser.add_argument("--param", action="append", metavar="NAME=VALUE", help="override a bench parameter, such as vcm=1.3 (repeat it)")
+    parser.set_defaults(handler=run_benches)
+
+
+def run_law(arguments):
+    found = bench.law(arguments.block, arguments.corner, arguments.folder, arguments.workers)
+    print("corner    span (dB)   largest distance from a straight line (dB)")
+    for corner, points in found.items():
+        span, error = bench.straight_line_error([y for y, _ in points], [gain for _, gain in points])
+        print(f"{corner:9} {span:9.2f}   {error:.2f}")
+    print()
+    print("y        " + " ".join(f"{corner:>8}" for corner in found))
+    for index, (y, _) in enumerate(next(iter(found.values()))):
+        print(f"{y:+.3f}   " + " ".join(f"{points[index][1]:8.2f}" for points in found.values()))
+    return 0
+
+
+def add_law(parser):
+    parser.add_argument("block", help="the block whose gain law runs, such as stage1")
+    parser.add_argument("--corner", action="append", help="a corner of the limits file (repeat it); default: every corner")
+    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs; default: the cores")
+    parser.add_argument("--folder", type=Path, default=Path("build/law"), help="default: %(default)s")
+    parser.set_defaults(handler=run_law)
+
+
+# each command adds its own arguments and sets a handler that returns the exit status
+COMMANDS = {
+    "sizes": (add_sizes, "the sizes file"),
+    "netlist": (add_netlist, "write the schematic netlists from the sizes file"),
+    "sim": (add_sim, "run a block's benches on its schematic"),
+    "law": (add_law, "gain against the control input at every corner"),
+}
+
+
+def parser():
+    top = Parser(prog="tanvo", description="Sizing and proof of the Tanvo VGA.")
+    top.add_argument("--version", action="version", version=f"tanvo {__version__}")
+    commands = top.add_subparsers(dest="command", metavar="COMMAND", required=True)
+    for name, (add, summary) in COMMANDS.items():
+        add(commands.add_parser(name, help=summary, description=summary))
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except Error as error:
+        print(f"tanvo: {error}", file=sys.stderr)
+        return FAILURE
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+"""Schematic netlists of the VGA cells, written from the sizes file."""
+
+from pathlib import Path
+
+from tanvo import sizes
+
+NMOS = ("nfet_01v8",)
+NMOS_LVT = ("nfet_01v8_lvt",)
+PMOS = ("pfet_01v8",)
+PMOS_LVT = ("pfet_01v8_lvt",)
+POLY = ("res_high_po_0p35",)
+MIM = ("cap_mim_m3_1",)
+
+SCHEMA = {
+    "stage1": {
+        "device": {
+            "input": NMOS_LVT,
+            "tail": NMOS,
+            "tail_reference": NMOS,
+            "bypass": NMOS,
+            "bypass_replica": NMOS,
+            "bypass_feed": PMOS,
+            "dead_band": NMOS,
+            "i1_copy": NMOS,
+            "i1_diode": PMOS,
+            "law_reference": NMOS,
+            "law_a": NMOS,
+            "law_b": PMOS,
+            "law_diode": PMOS,
+            "law_turn": PMOS,
+            "law_return": NMOS,
+            "load": PMOS,
+            "follower": NMOS,
+            "follower_sink": NMOS,
+            "share": PMOS,
+            "replica_load": PMOS,
+            "replica_follower": NMOS,
+            "replica_sink": NMOS,
+            "replica_target": NMOS,
+            "bias_reference": NMOS,
+            "amp_tail": NMOS,
+            "amp_input": NMOS,
+            "amp_load": PMOS,
+            "header": PMOS,
+        },
+        "resistor": {
+            "degeneration": POLY,
+            "follower": POLY,
+            "replica_follower": POLY,
+            "sense": POLY,
+            "level_zero": POLY,
+        },
+        "capacitor": {
+            "sense": MIM,
+            "share_compensation": MIM,
+            "level_compensation": MIM,
+        },
+    },
+}
+
+PORTS = {
+    "vga_stage1": "VDD VSS INP INN OUTP OUTN I1 I2 IB VCM",
+}
+
+# instance, role, then drain gate source bulk (a device), two ends (a resistor, the third
+# terminal is the substrate) or top and bottom plate (a capacitor)
+STAGE1 = {
+    "device": [
+        ("MR1", "tail_reference", "I1 I1 VSS VSS"),
+        ("MR2", "law_reference", "I2 I2 VSS VSS"),
+        ("MRB", "bias_reference", "IB IB VSS VSS"),
+        ("M1A", "input", "OUTN INP SA VSS"),
+        ("M1B", "input", "OUTP INN SB VSS"),
+        ("MTA", "tail", "SA I1 VSS VSS"),
+        ("MTB", "tail", "SB I1 VSS VSS"),
+        ("MB", "bypass", "SA NBG SB VSS"),
+        ("MBR", "bypass_replica", "NBG NBG MID VSS"),
+        ("MBF", "bypass_feed", "NBG NSH VDD VDD"),
+        ("MDB", "dead_band", "NBG I1 VSS VSS"),
+        ("MC", "i1_copy", "NP1 I1 VSS VSS"),
+        ("MCD", "i1_diode", "NP1 NP1 VDD VDD"),
+        ("MLB", "law_b", "NT NP1 VDD VDD"),
+        ("MLA", "law_a", "NT I2 VSS VSS"),
+        ("MLD", "law_diode", "NT NT VDD VDD"),
+        ("MLT", "law_turn", "NTD NT VDD VDD"),
+        ("MLR", "law_return", "NTD NTD VSS VSS"),
+        ("MPA", "load", "OUTN GA VSRC VSRC"),
+        ("MPB", "load", "OUTP GB VSRC VSRC"),
+        ("MFA", "follower", "VDD OUTN FA VSS"),
+        ("MFB", "follower", "VDD OUTP FB VSS"),
+        ("MSA", "follower_sink", "GA NTD VSS VSS"),
+        ("MSB", "follower_sink", "GB NTD VSS VSS"),
+        ("MHA", "share", "OUTN NSH VDD VDD"),
+        ("MHB", "share", "OUTP NSH VDD VDD"),
+        ("MPR", "replica_load", "OR GR VSRC VSRC"),
+        ("MFR", "replica_follower", "VDD OR FR VSS"),
+        ("MSR", "replica_sink", "GR NTD VSS VSS"),
+        ("MTR", "replica_target", "OR NTD VSS VSS"),
+        ("MDT", "amp_tail", "TD IB VSS VSS"),
+        ("MD1", "amp_input", "YD CMS TD VSS"),
+        ("MD2", "amp_input", "NSH OR TD VSS"),
+        ("MDL1", "amp_load", "YD YD VDD VDD"),
+        ("MDL2", "amp_load", "NSH YD VDD VDD"),
+        ("MET", "amp_tail", "TE IB VSS VSS"),
+        ("ME1", "amp_input", "YE CMS TE VSS"),
+        ("ME2", "amp_input", "NHD VCM TE VSS"),
+        ("MEL1", "amp_load", "YE YE VDD VDD"),
+        ("MEL2", "amp_load", "NHD YE VDD VDD"),
+        ("MHD", "header", "VSRC NHD VDD VDD"),
+    ],
+    "resistor": [
+        ("RDA", "degeneration", "SA MID"),
+        ("RDB", "degeneration", "MID SB"),
+        ("RFA", "follower", "FA GA"),
+        ("RFB", "follower", "FB GB"),
+        ("RFR", "replica_follower", "FR GR"),
+        ("RSA", "sense", "OUTN CMS"),
+        ("RSB", "sense", "OUTP CMS"),
+        ("RZE", "level_zero", "NHD NZE"),
+    ],
+    "capacitor": [
+        ("CSA", "sense", "OUTN CMS"),
+        ("CSB", "sense", "OUTP CMS"),
+        ("CCD", "share_compensation", "NSH VDD"),
+        ("CCE", "level_compensation", "NZE VDD"),
+    ],
+}
+
+CELLS = {"vga_stage1": ("stage1", STAGE1)}
+
+
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+# drain and source diffusion of nf fingers, as the kit's generators draw them: 0.29 um
+# beyond the gate, the drain on the odd strips and the source on the even ones
+DIFFUSION = 0.29
+
+
+def junctions(device):
+    finger = device.w / device.nf
+    drains, sources = (device.nf + 1) // 2, (device.nf + 2) // 2
+    return {
+        "ad": drains * finger * DIFFUSION,
+        "as": sources * finger * DIFFUSION,
+        "pd": 2 * drains * (finger + DIFFUSION),
+        "ps": 2 * sources * (finger + DIFFUSION),
+    }
+
+
+def lines(cell, found):
+    section, circuit = CELLS[cell]
+    sizes_of = found[section]
+    text = [f".subckt {cell} {PORTS[cell]}"]
+    for name, role, nets in circuit["device"]:
+        device = sizes_of.devices[role]
+        areas = " ".join(f"{key}={number(value)}" for key, value in junctions(device).items())
+        text.append(f"X{name} {nets} {device.model.spice} w={number(device.w)} l={number(device.l)} nf={device.nf} {areas}")
+    for name, role, nets in circuit["resistor"]:
+        resistor = sizes_of.resistors[role]
+        text.append(f"X{name} {nets} VSS {resistor.model.spice} l={number(resistor.l)}")
+    for name, role, nets in circuit["capacitor"]:
+        capacitor = sizes_of.capacitors[role]
+        text.append(f"X{name} {nets} {capacitor.model.spice} w={number(capacitor.w)} l={number(capacitor.l)}")
+    text.append(f".ends {cell}")
+    return text
+
+
+def text(cell, sizes_path):
+    found = sizes.read(sizes_path, SCHEMA)
+    head = [f"* {cell}, written by tanvo netlist from {Path(sizes_path).as_posix()}; edit the sizes file, not this one"]
+    return "\n".join(head + lines(cell, found)) + "\n"
+
+
+def write(cell, sizes_path, folder):
+    path = Path(folder) / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text(cell, sizes_path))
+    return path

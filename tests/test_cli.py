@@ -1,0 +1,92 @@
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from tanvo import cli
+
+CASES = Path(__file__).resolve().parent / "cases"
+GOOD = CASES / "sizes" / "good.toml"
+
+SCHEMA = {
+    "stage1": {
+        "scalars": {"common_mode": (float, 1.1, 1.4)},
+        "device": {"input": ("nfet_01v8_lvt",), "load": ("pfet_01v8",)},
+        "resistor": {"follower": ("res_high_po_0p35",)},
+        "capacitor": {"sense": ("cap_mim_m3_1",)},
+    },
+}
+
+
+@pytest.fixture
+def schema(monkeypatch):
+    monkeypatch.setattr(cli, "load_schema", lambda: SCHEMA)
+
+
+def usage_status(argv):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(argv)
+    return caught.value.code
+
+
+def test_sizes_check_passes(schema):
+    assert cli.main(["sizes", "check", "--file", str(GOOD)]) == 0
+
+
+def test_sizes_check_summary(schema, capsys):
+    cli.main(["sizes", "check", "--file", str(GOOD)])
+    assert capsys.readouterr().out == f"{GOOD}: 1 cell, 2 devices, 1 resistor, 1 capacitor, kit sky130A\n"
+
+
+def test_sizes_check_default_file(schema, tmp_path, monkeypatch):
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "sizes.toml").write_text(GOOD.read_text())
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["sizes", "check"]) == 0
+
+
+def test_sizes_check_failure_status(schema, tmp_path):
+    assert cli.main(["sizes", "check", "--file", str(tmp_path / "absent.toml")]) == 1
+
+
+def test_sizes_check_failure_is_one_line(schema, tmp_path, capsys):
+    path = tmp_path / "sizes.toml"
+    path.write_text(GOOD.read_text().replace("nf = 4", "nf = 4.5", 1))
+    cli.main(["sizes", "check", "--file", str(path)])
+    assert capsys.readouterr().err == f"tanvo: {path}: stage1.device.input.nf: expected an integer, found a float\n"
+
+
+def test_sizes_check_nokit(schema, tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(GOOD.read_text().replace('kit = "sky130A"', 'kit = "nokit"'))
+    assert cli.main(["sizes", "check", "--file", str(path)]) == 1
+
+
+def test_sizes_check_without_the_netlist_module(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "tanvo.netlist", None)
+    status = cli.main(["sizes", "check", "--file", str(GOOD)])
+    assert (status, "schema is not defined yet" in capsys.readouterr().err) == (1, True)
+
+
+def test_sizes_check_without_a_schema(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "tanvo.netlist", types.ModuleType("tanvo.netlist"))
+    status = cli.main(["sizes", "check", "--file", str(GOOD)])
+    assert (status, "defines no SCHEMA" in capsys.readouterr().err) == (1, True)
+
+
+def test_no_command():
+    assert usage_status([]) == 2
+
+
+def test_unknown_command():
+    assert usage_status(["layout"]) == 2
+
+
+def test_sizes_without_action():
+    assert usage_status(["sizes"]) == 2
+
+
+def test_usage_error_is_one_line(capsys):
+    usage_status(["sizes", "check", "--bogus"])
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1

@@ -1,0 +1,138 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tanvo import cli, netlist
+from tanvo.sizes import SizesError
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "design" / "sizes.toml"
+
+
+def variant(tmp_path, old, new):
+    text = SIZES.read_text()
+    assert old in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def status(argv, capsys):
+    code = cli.main(argv)
+    return code, capsys.readouterr().err
+
+
+def test_committed_netlist_is_the_generated_one():
+    for cell in netlist.CELLS:
+        assert (ROOT / "cells" / f"{cell}.spice").read_text() == netlist.text(cell, "design/sizes.toml")
+
+
+def test_check_passes_on_the_committed_netlists(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert status(["netlist", "--check"], capsys)[0] == 0
+
+
+def test_check_fails_on_a_stale_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    stale = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", stale)
+    path = stale / "vga_stage1.spice"
+    path.write_text(path.read_text().replace("l=0.25", "l=0.3", 1))
+    code, message = status(["netlist", "--check", "--out", str(stale)], capsys)
+    assert code == 1 and "differs" in message
+
+
+def test_every_role_is_used():
+    for section, circuit in netlist.CELLS.values():
+        for part, roles in netlist.SCHEMA[section].items():
+            used = {role for _, role, _ in circuit[part]}
+            assert used == set(roles), part
+
+
+def test_instance_names_are_unique():
+    for _, circuit in netlist.CELLS.values():
+        names = [name for part in circuit.values() for name, _, _ in part]
+        assert len(names) == len(set(names))
+
+
+def test_device_line():
+    text = netlist.text("vga_stage1", SIZES)
+    assert re.search(r"^XM1A OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4$", text, re.M)
+
+
+def test_no_multiplier_on_any_instance():
+    assert not re.search(r"\bm=", netlist.text("vga_stage1", SIZES))
+
+
+def test_missing_sizes_file(tmp_path, capsys):
+    code, message = status(["netlist", "--sizes", str(tmp_path / "none.toml"), "--out", str(tmp_path)], capsys)
+    assert code == 1 and "no such file" in message
+
+
+def test_garbled_toml(tmp_path, capsys):
+    path = variant(tmp_path, "[stage1.device.input]", "[stage1.device.input")
+    code, message = status(["netlist", "--sizes", str(path), "--out", str(tmp_path)], capsys)
+    assert code == 1 and "not valid TOML" in message
+
+
+def test_unknown_key(tmp_path):
+    path = variant(tmp_path, "[stage1.device.input]\n", "[stage1.device.input]\nfingers = 4\n")
+    with pytest.raises(SizesError, match="unknown key") as caught:
+        netlist.text("vga_stage1", path)
+    assert caught.value.key == "stage1.device.input.fingers"
+
+
+def test_unknown_role(tmp_path):
+    path = variant(tmp_path, "[stage1.device.input]", "[stage1.device.inputs]")
+    with pytest.raises(SizesError, match="unknown device role"):
+        netlist.text("vga_stage1", path)
+
+
+def test_finger_width_just_below_the_minimum(tmp_path, capsys):
+    # the input pair has 4 fingers, so 1.676 um is 0.419 um a finger against the kit's 0.42
+    text = SIZES.read_text()
+    block = re.search(r"\[stage1\.device\.input\]\n(.*?)\n\n", text, re.S)[0]
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(block, block.replace("w = 16.0", "w = 1.676")))
+    code, message = status(["netlist", "--sizes", str(path), "--out", str(tmp_path)], capsys)
+    assert code == 1 and "finger width 0.419 um is below the kit minimum 0.42 um" in message
+
+
+def test_finger_width_at_the_minimum_passes(tmp_path):
+    text = SIZES.read_text()
+    block = re.search(r"\[stage1\.device\.input\]\n(.*?)\n\n", text, re.S)[0]
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(block, block.replace("w = 16.0", "w = 1.68")))
+    assert "w=1.68 l=0.25 nf=4" in netlist.text("vga_stage1", path)
+
+
+def test_length_just_below_the_minimum(tmp_path, capsys):
+    text = SIZES.read_text()
+    block = re.search(r"\[stage1\.device\.bypass\]\n(.*?)\n\n", text, re.S)[0]
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(block, block.replace("l = 0.15", "l = 0.149")))
+    code, message = status(["netlist", "--sizes", str(path), "--out", str(tmp_path)], capsys)
+    assert code == 1 and "length 0.149 um is below the kit minimum 0.15 um" in message
+
+
+def test_resistor_just_below_the_minimum_length(tmp_path):
+    path = variant(tmp_path, '[stage1.resistor.follower]\nmodel = "res_high_po_0p35"\nl = 0.5', '[stage1.resistor.follower]\nmodel = "res_high_po_0p35"\nl = 0.499')
+    with pytest.raises(SizesError, match="below the kit minimum 0.5 um"):
+        netlist.text("vga_stage1", path)
+
+
+def test_model_a_role_may_not_take(tmp_path):
+    text = SIZES.read_text()
+    block = re.search(r"\[stage1\.device\.input\]\n(.*?)\n\n", text, re.S)[0]
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(block, block.replace("nfet_01v8_lvt", "pfet_01v8")))
+    with pytest.raises(SizesError, match="not allowed for this role"):
+        netlist.text("vga_stage1", path)
+
+
+def test_kit_that_is_not_there(tmp_path, capsys):
+    path = variant(tmp_path, 'kit = "sky130A"', 'kit = "nokit"')
+    code, message = status(["netlist", "--sizes", str(path), "--out", str(tmp_path)], capsys)
+    assert code == 1 and "no kit 'nokit'" in message

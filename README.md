@@ -1,0 +1,57 @@
+# Tanvo
+
+Tanvo sizes a fully differential three-stage variable-gain amplifier (VGA) on SKY130 and proves the result. The design is in [doc/](doc/), starting with the variable-gain stage [doc/stage1.rst](doc/stage1.rst). The tool is the Python package `tanvo`: it writes the schematic netlists from `design/sizes.toml`, runs the benches on them in ngspice, and fits the gain law. Each cell is drawn by a Magic Tcl script in `layout/` from its netlist.
+
+## Set-up
+
+On a machine with the tools below, two commands do all the set-up. The first installs the package and runs the main job, which builds every netlist and layout and then simulates stage 1 at tt and prints its figures:
+
+    make setup main
+
+The second runs the tests:
+
+    make test
+
+`.ci/run` is what CI runs: it installs what it uses, builds every netlist and layout from source, runs the tests, prints `signoff/pending` and runs the sign-off whole.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `$PDK_ROOT` with `sky130A` | models, Magic technology and device generators, DRC and LVS set-up |
+| ngspice | every simulation |
+| Magic | layout, extraction |
+| netgen | LVS |
+| KLayout | DRC |
+| Python 3.11 | the `tanvo` package, with pytest from PyPI for the tests |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/vga.toml` is the sign-off. It runs the kit's DRC and LVS, extracts the layout, runs the benches on the extracted netlist at every locked corner and judges every row and planted fault. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which is the list of what is not met or not built yet.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `design/sizes.toml` | every size, read by the netlist writer |
+| `cells/` | schematic netlists, written by `tanvo netlist` (committed, regenerated and compared in CI) |
+| `layout/` | Magic Tcl scripts, `lib.tcl` shared by the cells |
+| `benches/` | ngspice benches, run by `signoff` on the extracted netlist and by `tanvo sim` on the schematic |
+| `signoff/` | sign-off configuration, the locked specification table and the pending list |
+| `tanvo/` | the tool |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design, its review and its figures |
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `tanvo netlist [--check]` | writes `cells/*.spice` from the sizes file, or compares them with it |
+| `tanvo sizes check` | reads and checks the sizes file |
+| `tanvo sim stage1 [--corner C] [--param NAME=VALUE]` | runs the stage-1 benches on the schematic |
+| `tanvo law stage1` | gain against the control input y at 21 settings and every corner, with its span and its distance from a straight line |
+| `make layouts` | draws every cell into `build/gds/` |
+| `make signoff` | builds, then runs the sign-off |
+
+## Sign-off time on two cores
+
+Not timed yet.
