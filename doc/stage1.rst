@@ -55,7 +55,7 @@ The stage common mode is 1.2 V. The benches set I0 to about 20 µA with an ideal
 Sizes
 -----
 
-All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is written from it by ``tanvo netlist``. This is a first sizing by hand. The stage sizing search replaces it.
+All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is written from it by ``tanvo netlist``. This is the first sizing, chosen from the runs below. The stage sizing search replaces it.
 
 .. list-table::
    :header-rows: 1

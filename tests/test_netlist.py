@@ -19,6 +19,17 @@ def variant(tmp_path, old, new):
     return path
 
 
+def with_value(tmp_path, part, role, key, value, source=SIZES):
+    """A sizes file with one key of one role set to a new value."""
+    text = source.read_text()
+    block = re.search(rf"^\[stage1\.{part}\.{role}\]\n(.*?)(?:\n\n|\Z)", text, re.S | re.M)
+    assert block, role
+    body = re.sub(rf"^{key} = .*$", f"{key} = {value}", block[1], flags=re.M)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[: block.start(1)] + body + text[block.end(1) :])
+    return path
+
+
 def status(argv, capsys):
     code = cli.main(argv)
     return code, capsys.readouterr().err
@@ -39,7 +50,7 @@ def test_check_fails_on_a_stale_netlist(tmp_path, monkeypatch, capsys):
     stale = tmp_path / "cells"
     shutil.copytree(ROOT / "cells", stale)
     path = stale / "vga_stage1.spice"
-    path.write_text(path.read_text().replace("l=0.25", "l=0.3", 1))
+    path.write_text(re.sub(r"^(XM1A .* l=)(\S+)", r"\g<1>9", path.read_text(), count=1, flags=re.M))
     code, message = status(["netlist", "--check", "--out", str(stale)], capsys)
     assert code == 1 and "differs" in message
 
@@ -57,9 +68,12 @@ def test_instance_names_are_unique():
         assert len(names) == len(set(names))
 
 
-def test_device_line():
-    text = netlist.text("vga_stage1", SIZES)
-    assert re.search(r"^XM1A OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4$", text, re.M)
+def test_device_line_carries_the_sizes_and_junctions(tmp_path):
+    path = with_value(tmp_path, "device", "input", "w", "8.0")
+    path = with_value(tmp_path, "device", "input", "nf", "4", source=path)
+    text = netlist.text("vga_stage1", path)
+    # four fingers of 2 um: two drain strips and three source strips of 0.29 um
+    assert re.search(r"^XM1A OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=\S+ nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74$", text, re.M)
 
 
 def test_no_multiplier_on_any_instance():
@@ -91,43 +105,32 @@ def test_unknown_role(tmp_path):
 
 
 def test_finger_width_just_below_the_minimum(tmp_path, capsys):
-    # the input pair has 4 fingers, so 1.676 um is 0.419 um a finger against the kit's 0.42
-    text = SIZES.read_text()
-    block = re.search(r"\[stage1\.device\.input\]\n(.*?)\n\n", text, re.S)[0]
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(block, block.replace("w = 16.0", "w = 1.676")))
+    path = with_value(tmp_path, "device", "input", "nf", "4")
+    path = with_value(tmp_path, "device", "input", "w", "1.676", source=path)
     code, message = status(["netlist", "--sizes", str(path), "--out", str(tmp_path)], capsys)
     assert code == 1 and "finger width 0.419 um is below the kit minimum 0.42 um" in message
 
 
 def test_finger_width_at_the_minimum_passes(tmp_path):
-    text = SIZES.read_text()
-    block = re.search(r"\[stage1\.device\.input\]\n(.*?)\n\n", text, re.S)[0]
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(block, block.replace("w = 16.0", "w = 1.68")))
-    assert "w=1.68 l=0.25 nf=4" in netlist.text("vga_stage1", path)
+    path = with_value(tmp_path, "device", "input", "nf", "4")
+    path = with_value(tmp_path, "device", "input", "w", "1.68", source=path)
+    assert re.search(r"^XM1A .* w=1.68 l=\S+ nf=4 ", netlist.text("vga_stage1", path), re.M)
 
 
 def test_length_just_below_the_minimum(tmp_path, capsys):
-    text = SIZES.read_text()
-    block = re.search(r"\[stage1\.device\.bypass\]\n(.*?)\n\n", text, re.S)[0]
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(block, block.replace("l = 0.15", "l = 0.149")))
+    path = with_value(tmp_path, "device", "bypass", "l", "0.149")
     code, message = status(["netlist", "--sizes", str(path), "--out", str(tmp_path)], capsys)
     assert code == 1 and "length 0.149 um is below the kit minimum 0.15 um" in message
 
 
 def test_resistor_just_below_the_minimum_length(tmp_path):
-    path = variant(tmp_path, '[stage1.resistor.follower]\nmodel = "res_high_po_0p35"\nl = 0.5', '[stage1.resistor.follower]\nmodel = "res_high_po_0p35"\nl = 0.499')
+    path = with_value(tmp_path, "resistor", "follower", "l", "0.499")
     with pytest.raises(SizesError, match="below the kit minimum 0.5 um"):
         netlist.text("vga_stage1", path)
 
 
 def test_model_a_role_may_not_take(tmp_path):
-    text = SIZES.read_text()
-    block = re.search(r"\[stage1\.device\.input\]\n(.*?)\n\n", text, re.S)[0]
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(block, block.replace("nfet_01v8_lvt", "pfet_01v8")))
+    path = with_value(tmp_path, "device", "input", "model", '"pfet_01v8"')
     with pytest.raises(SizesError, match="not allowed for this role"):
         netlist.text("vga_stage1", path)
 
