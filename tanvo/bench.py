@@ -51,13 +51,16 @@ def parameters(pairs):
     return "".join(line + "\n" for line in lines)
 
 
-def simulate(name, corner_names, folder, workers=None, overrides=None):
-    """{(bench, corner): figures} for every bench of a block at the given corners."""
+def simulate(name, corner_names, folder, workers=None, overrides=None, only=None):
+    """{(bench, corner): figures} for the benches of a block, or those named in only, at the given corners."""
     entry = block(name)
     extra = parameters(overrides)
+    decks = [deck for deck in entry["benches"] if only is None or Path(deck).stem in only]
+    if only is not None and len(decks) != len(set(only)):
+        raise BenchError(f"{name} has no bench {sorted(set(only) - {Path(deck).stem for deck in decks})[0]}")
     jobs, keys = [], []
     for corner in corners(corner_names):
-        for deck in entry["benches"]:
+        for deck in decks:
             bench = Path(deck).stem
             body = spice.bench_body(deck, entry["cells"]) + extra
             jobs.append(spice.Job(body, Path(folder) / corner.name / bench, corner, post=post_for(deck)))

@@ -75,3 +75,8 @@ def test_parameter_override_lines():
 def test_garbled_parameter_override_fails():
     with pytest.raises(BenchError, match="not NAME=VALUE"):
         bench.parameters(["vcm"])
+
+
+def test_unknown_bench_fails(tmp_path):
+    with pytest.raises(BenchError, match="no bench stage1_noise"):
+        bench.simulate("stage1", ["tt"], tmp_path, only=["stage1_noise"])
