@@ -7,7 +7,7 @@ XM1A OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.4
 XM1B OUTP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMTA SA I1 VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34
 XMTB SB I1 VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34
-XMB SA NBG SB VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XMB SA NBG SB VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 XMBR NBG NBG MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBF NBG NSH VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMDB NBG I1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

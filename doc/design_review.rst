@@ -129,23 +129,23 @@ One reviewer, given the plan, the faults above, the second review's cases and th
    * - R2
      - Peaking moves over the code, worst where the sinks leave triode before the bypass turns on, 3.3 dB at ff_cold.
      - blocks peaking
-     - Mended in the first sizing by doubling the bypass feed, which moves the bypass turn-on ahead of that region. The schematic peaks by 0.89 dB at most. Row ``stage1_peaking``.
+     - Mended in the first sizing by doubling the bypass feed, which moves the bypass turn-on ahead of that region, and by halving the bypass to 24 µm, which takes capacitance off the pair's sources. After extraction the stage peaks by 0.78 dB at most. Row ``stage1_peaking``.
    * - R3
      - The 20 µA common-mode step rings at about 250 MHz with 13 to 54% overshoot, through the shared ``VSRC`` node.
      - blocks the CMFB step row
-     - Mended by a resistor in series with the level loop's compensation capacitor (``RZE``), which adds a zero, and by larger compensation capacitors. The schematic overshoots by 8 to 11%. Row ``stage1_cmfb_step``.
+     - Mended by a resistor in series with the level loop's compensation capacitor (``RZE``), which adds a zero, and by larger compensation capacitors. After extraction the overshoot is 10.3 to 14.5%. Row ``stage1_cmfb_step``.
    * - R4
      - At the highest setting at the cold corners the share amplifier's output reaches the bottom of its range, and the main load carries 26% more than the replica.
      - blocks gain_high at ff_cold
-     - Open. With the level amplifier sensing the main output (R6), the schematic gives 18.54 dB at ff_cold, 0.04 dB above the row. The share amplifier's output range is left to the stage sizing search.
+     - Open. After extraction the gain at the highest setting is 17.69 dB at ff_cold. The share amplifier's output range is left to the stage sizing search. Row ``stage1_gain_high``.
    * - R5
      - Under mismatch the top-setting load current spreads by σ ≈ 50%, mostly from the small generator mirrors. Seven of 16 samples fall below 18.5 dB at tt.
      - degrades gain_high, defeats part of the change
-     - Open. Row ``stage1_gain_high_mismatch`` (10 samples at tt) holds it and is unmet. The generator's mirrors need area, or the difference a·I2 − b·I1 must be formed where errors do not grow fivefold.
+     - Open. Row ``stage1_gain_high_mismatch`` (10 samples at tt) holds it, and 4 of the 10 extracted samples miss it. The generator's mirrors need area, or the difference a·I2 − b·I1 must be formed where errors do not grow fivefold.
    * - R6
      - At the lowest setting the share loop can act only one way, so after the step the output stays 41 to 65 mV high.
      - blocks the output CM row after a disturbance
-     - Mended by letting the level amplifier sense the main output common mode instead of the replica's, so the header holds the level whatever the share loop does. After the step the schematic settles within 7.3 mV. Row ``stage1_cm_after_step``.
+     - Mended by letting the level amplifier sense the main output common mode instead of the replica's, so the header holds the level whatever the share loop does. After the step the extracted stage settles within 6.9 mV. Row ``stage1_cm_after_step``.
    * - R7
      - A full-range code step swings the output common mode to 0.08 V and 1.6 V for up to 200 ns.
      - degrades, no row

@@ -86,7 +86,7 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is writte
      - the load's target current
    * - Bypass
      - ``nfet_01v8``
-     - 48 / 0.15, 12
+     - 24 / 0.15, 6
      - off, triode
    * - Degeneration
      - ``res_high_po_0p35``
@@ -100,7 +100,7 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is writte
 Stage common mode
 -----------------
 
-The stage common mode was chosen between 1.2 V and 1.3 V from the HD3 and the tail headroom at ss_cold. The tail headroom is the tail's VDS less its VDSAT with the inputs held at the negative peak of the 0.5 V peak differential swing at the lowest setting. The figures are from ``tanvo sim stage1 --corner ss_cold --corner tt``, the second run with ``--param vcm=1.3``, on the schematic of the first sizing.
+The stage common mode was chosen between 1.2 V and 1.3 V from the HD3 and the tail headroom at ss_cold. The tail headroom is the tail's VDS less its VDSAT, as ngspice reports them, with the inputs held at the negative peak of the 0.5 V peak differential swing at the lowest setting. The figures are from ``tanvo sim stage1 --corner ss_cold --corner tt``, the second run with ``--param vcm=1.3``, on the schematic of the first sizing.
 
 .. list-table::
    :header-rows: 1
@@ -115,33 +115,33 @@ The stage common mode was chosen between 1.2 V and 1.3 V from the HD3 and the ta
    * - 1.2 V
      - ss_cold
      - 134
-     - -36.3, -36.2
-     - 19.03
-     - 0.46
+     - -35.8, -35.6
+     - 18.55
+     - 0.47
      - 2.2
    * - 1.2 V
      - tt
      - 160
-     - -57.5, -52.0
-     - 18.98
-     - 0.27
-     - 3.9
+     - -59.9, -52.3
+     - 18.55
+     - 0.22
+     - 3.8
    * - 1.3 V
      - ss_cold
      - 219
-     - -47.4, -46.0
-     - 14.92
-     - 2.61
-     - 12.0
+     - -48.8, -47.3
+     - 14.36
+     - 2.70
+     - 11.7
    * - 1.3 V
      - tt
      - 246
-     - -50.9, -50.1
-     - 16.92
-     - 1.40
+     - -51.4, -50.8
+     - 16.43
+     - 1.34
      - 3.4
 
-1.3 V gives 85 mV more tail headroom and 11 dB better HD3 at ss_cold, but costs 2 to 4 dB of gain at the highest setting and brings 1.4 to 2.6 dB of peaking, since the load's drain-to-source voltage shrinks by the same 0.1 V. At 1.2 V the tail keeps 134 mV above saturation at ss_cold, and the stage meets its gain and peaking rows there. 1.2 V is used. Neither level meets the HD3 row at ss_cold with this sizing.
+1.3 V gives 85 mV more tail headroom and 12 to 13 dB better HD3 at ss_cold, but costs 2.1 to 4.2 dB of gain at the highest setting and brings 1.3 to 2.7 dB of peaking, since the load's drain-to-source voltage shrinks by the same 0.1 V. At 1.2 V the tail keeps 134 mV above saturation at ss_cold, and the stage meets its peaking row and its gain row at the cold corners there. 1.2 V is used. Neither level meets the HD3 row at ss_cold with this sizing.
 
 Gain law
 --------
@@ -155,19 +155,117 @@ The gain at 1 MHz was run against 21 values of y from -y_max to +y_max at every 
      - Span (dB)
      - Largest distance from a straight line (dB)
    * - tt
-     - 24.11
-     - 7.84
+     - 23.61
+     - 6.87
    * - ss_cold
-     - 22.27
-     - 9.14
+     - 21.65
+     - 8.02
    * - ss_hot
-     - 25.30
-     - 7.53
+     - 24.83
+     - 6.32
    * - ff_cold
-     - 22.51
-     - 7.14
+     - 22.19
+     - 6.82
    * - ff_hot
-     - 24.94
-     - 6.76
+     - 24.52
+     - 5.96
 
-The law is far from a straight line. The gain stays near its lowest value up to about y = -0.13, where the bypass turns on over two settings and the gain rises by 10 to 13 dB, and then climbs evenly. The bypass replica of this sizing is a long, narrow device, so a small current beyond the dead band drives the bypass far into conduction. One other sizing was run the same way, with a replica of 6 µm at 0.15 µm and a feed and a dead band three times as large. It gave a distance of 2.6 to 3.1 dB, but 14.5 to 16.1 dB at the highest setting and 2.2 dB of peaking at ff_cold. The first sizing keeps the gain and peaking rows and leaves the law to the stage sizing search.
+The law is far from a straight line. The gain stays near its lowest value up to about y = -0.13, where the bypass turns on over two settings and the gain rises by 10 to 13 dB, and then climbs evenly. The bypass replica of this sizing is a long, narrow device, so a small current beyond the dead band drives the bypass far into conduction. One other sizing was run the same way on the schematic, with a replica of 6 µm at 0.15 µm and a feed and a dead band three times as large. It gave a distance of 2.1 to 3.1 dB, but only 12.3 to 13.8 dB at the highest setting and 2.5 dB of peaking at ff_cold. The first sizing keeps the gain and peaking rows and leaves the law to the stage sizing search.
+
+Figures after extraction
+------------------------
+
+The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of the first sizing, the run of the commit that records these figures. A figure that misses its limit is marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Gain, lowest setting (dB)
+     - at most -2.5
+     - -4.87
+     - -2.78
+     - -7.63
+     - -2.81
+     - -7.17
+   * - Gain, highest setting (dB)
+     - at least 18.5
+     - 18.71
+     - 19.35
+     - 17.90 (missed)
+     - 17.69 (missed)
+     - 16.79 (missed)
+   * - Bandwidth, highest setting (MHz)
+     - at least 600
+     - 412 (missed)
+     - 404 (missed)
+     - 320 (missed)
+     - 642
+     - 463 (missed)
+   * - Peaking (dB)
+     - at most 1
+     - 0.02
+     - 0.21
+     - 0.78
+     - 0.37
+     - 0.13
+   * - HD3, lowest setting (dBc)
+     - at most -53
+     - -55.2
+     - -35.8 (missed)
+     - -80.6
+     - -41.4 (missed)
+     - -67.3
+   * - HD3, code 2 (dBc)
+     - at most -53
+     - -50.2 (missed)
+     - -35.7 (missed)
+     - -79.7
+     - -39.3 (missed)
+     - -65.0
+   * - Output CM error (mV)
+     - at most 50
+     - 3.8
+     - 2.4
+     - 5.0
+     - 2.9
+     - 6.9
+   * - Stage current (mA)
+     - at most 0.86
+     - 0.677
+     - 0.617
+     - 0.589
+     - 0.780
+     - 0.741
+   * - CMFB step overshoot (%)
+     - at most 15
+     - 10.7
+     - 14.5
+     - 13.8
+     - 10.3
+     - 12.6
+   * - Output CM after the step (mV)
+     - at most 50
+     - 3.9
+     - 2.4
+     - 5.0
+     - 3.0
+     - 6.9
+
+Under mismatch, the gain at the highest setting at tt ran from 17.20 to 24.99 dB over the 10 samples, and 4 of them missed 18.5 dB (row ``stage1_gain_high_mismatch``). The layout is 76.5 µm by 140.8 µm, 10,688 µm² as the sign-off measures it.
+
+The extracted stage is slower than its schematic. At tt the schematic reaches 581 MHz at the highest setting and the extracted layout 412 MHz. The extracted netlist adds about 24 fF of wiring capacitance to each output, and its junctions follow the drawn fingers and dummies instead of the schematic's estimate.
+
+Open rows
+---------
+
+Each missed row stands in the pending list with its best figure. The misses point at the stage sizing search rather than at the circuit's form, with two exceptions that the search must settle.
+
+- Bandwidth and gain at the highest setting. The gain-bandwidth product at ss_hot is about 2.5 GHz against the 5 GHz that 18.5 dB and 600 MHz need. The next stage's Miller capacitance is the largest load, which the cross-coupled neutralisation planned for the search removes.
+- HD3 at the cold corners. The follower sinks leave saturation at the lowest settings. A run on the extracted layout with the followers at three quarters of the load current reached -57 to -69 dBc at tt, ss_cold and the hot corners, and -50 dBc at ff_cold, but brought 1.2 to 2.1 dB of peaking at four corners.

@@ -4,6 +4,11 @@
 namespace eval layout {
     variable stub 56
     variable track_pitch 140
+    variable signal_pitch 240
+    variable rail_pitch 200
+    variable stub_clearance 84
+    variable bar_clearance 70
+    variable signal_weight 4
     variable track_width 66
     variable track_gap 120
     variable channel_margin 140
@@ -34,6 +39,7 @@ namespace eval layout {
     variable options
     variable rings {}
     variable rows {}
+    variable signals {}
     variable scratch {}
     variable generated {}
     variable pieces_drawn {}
@@ -249,17 +255,23 @@ proc layout::extent {found} {
 }
 
 # MOS devices: gates joined on li leave at the far left, sources on a metal1
-# bar below and drains on one above, each through a via1 and a metal2 stub up
-# to the group's top edge.
+# bar below and drains on one above, each through a via1.  Metal1 covers only
+# the end of each source and drain contact next to its bar, the share of its
+# length that -coverage gives, so that source and drain metal never run side by
+# side.  The bare li adds resistance, so a device whose source resistance
+# matters keeps the default of half.
 
-proc layout::mos_cell {model w l nf} {
-    return [generate $model w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
-                viasrc 100 viadrn 100 viagate 0]
+proc layout::mos_cell {model w l nf coverage} {
+    return [generate $model w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 \
+                viasrc -$coverage viadrn +$coverage viagate 0]
 }
 
-# For short gates the generator alternates the poly contacts between top and
-# bottom whatever topc and botc say, so both sides get an li bar.
+# Gate contacts go below, on the source side.  For short gates the generator
+# alternates them between top and bottom whatever topc and botc say, and then
+# each side's gate bar gets a via, so that the gate leaves on the side its net
+# goes.  The source and drain bars keep clear of the gate bars.
 proc layout::mos_plan {name} {
+    variable bar_clearance
     set found [shapes $name]
     set columns [lsort -integer -index 0 [lmap rect [layers $found {ndiffc pdiffc}] {
         lassign $rect x0 y0 x1 y1
@@ -294,38 +306,62 @@ proc layout::mos_plan {name} {
         lappend bars [list [expr {$gate - 17}] $y0 [expr {$x1 + 16}] $y1]
     }
     if {$bars eq ""} {error "$name: no gate contacts found"}
-    lassign [lindex $bars 0] - y0 - y1
-    set gate_y [expr {($y0 + $y1) / 2}]
+    set gate_ys [lmap bar $bars {expr {([lindex $bar 1] + [lindex $bar 3]) / 2}}]
 
+    # bars
     lassign [bounds $boxes] - low - high
+    set source_top [expr {$low - 28}]
+    set drain_bottom [expr {$high + 28}]
+    foreach bar $bars {
+        lassign $bar - y0 - y1
+        if {$y0 + $y1 > 0} {
+            set drain_bottom [expr {max($drain_bottom, $y1 + $bar_clearance)}]
+        } else {
+            set source_top [expr {min($source_top, $y0 - $bar_clearance)}]
+        }
+    }
+    set source_bar [list [expr {$source_top - 60}] $source_top]
+    set drain_bar [list $drain_bottom [expr {$drain_bottom + 60}]]
+
     lassign [extent $found] x0 y0 x1 y1
     lassign [bounds [concat $bars [list [list $x0 $y0 $x1 $y1]]]] - y0 - y1
     return [dict create columns $columns boxes $boxes gate $gate bars $bars \
-                gate_y $gate_y source_bar [list [expr {$low - 88}] [expr {$low - 28}]] \
-                drain_bar [list [expr {$high + 28}] [expr {$high + 88}]] \
-                footprint [list [expr {$gate - 36}] [expr {min($y0, $low - 88)}] \
+                gate_ys $gate_ys source_bar $source_bar drain_bar $drain_bar \
+                footprint [list [expr {$gate - 36}] \
+                               [expr {min($y0, [lindex $source_bar 0], [lindex $gate_ys end] - 36)}] \
                                [expr {max($x1, [lindex $boxes end 2])}] \
-                               [expr {max($y1, $high + 88, $gate_y + 36)}]]]
+                               [expr {max($y1, [lindex $drain_bar 1], [lindex $gate_ys 0] + 36)}]]]
 }
 
-proc layout::mos_draw {name plan ox oy} {
-    getcell $name child 0 0 parent $ox $oy
+# An upside-down piece mirrors every y about its origin.
+proc layout::mos_draw {name plan ox oy {flip 0}} {
+    set sign [expr {$flip ? -1 : 1}]
+    if {$flip} {
+        getcell $name v child 0 0 parent $ox $oy
+    } else {
+        getcell $name child 0 0 parent $ox $oy
+    }
     dict with plan {}
 
     # gate
     set gx [expr {$ox + $gate}]
-    set gy [expr {$oy + $gate_y}]
     foreach bar $bars {
         lassign $bar x0 y0 x1 y1
-        rect li [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]
+        rect li [expr {$ox + $x0}] [expr {$oy + $sign * $y0}] [expr {$ox + $x1}] [expr {$oy + $sign * $y1}]
     }
     if {[llength $bars] == 2} {
-        rect li [expr {$gx - 17}] [expr {$oy + [lindex $bars 1 1]}] \
-            [expr {$gx + 17}] [expr {$oy + [lindex $bars 0 3]}]
+        rect li [expr {$gx - 17}] [expr {$oy + $sign * [lindex $bars 1 1]}] \
+            [expr {$gx + 17}] [expr {$oy + $sign * [lindex $bars 0 3]}]
     }
-    mcon $gx $gy
-    rect m1 [expr {$gx - 36}] [expr {$gy - 29}] [expr {$gx + 36}] [expr {$gy + 29}]
-    via1 $gx $gy
+    set sides [expr {[llength $gate_ys] == 1 ? {any} : $flip ? {bottom top} : {top bottom}}]
+    set gates {}
+    foreach gate_y $gate_ys side $sides {
+        set gy [expr {$oy + $sign * $gate_y}]
+        mcon $gx $gy
+        rect m1 [expr {$gx - 36}] [expr {$gy - 29}] [expr {$gx + 36}] [expr {$gy + 29}]
+        via1 $gx $gy
+        lappend gates [list $gx $gy $side]
+    }
 
     # source and drain bars
     lassign $source_bar s0 s1
@@ -337,29 +373,31 @@ proc layout::mos_draw {name plan ox oy} {
         lassign $box x0 y0 x1 y1
         if {[incr index] % 2} {
             lappend sources $box
-            rect m1 [expr {$ox + $x0}] [expr {$oy + $s0}] [expr {$ox + $x1}] [expr {$oy + $y0}]
+            rect m1 [expr {$ox + $x0}] [expr {$oy + $sign * $s0}] [expr {$ox + $x1}] [expr {$oy + $sign * $y0}]
         } else {
             lappend drains $box
-            rect m1 [expr {$ox + $x0}] [expr {$oy + $y1}] [expr {$ox + $x1}] [expr {$oy + $d1}]
+            rect m1 [expr {$ox + $x0}] [expr {$oy + $sign * $y1}] [expr {$ox + $x1}] [expr {$oy + $sign * $d1}]
         }
     }
     set sx [expr {$ox + [lindex $columns 0 0]}]
     set dx [expr {$ox + [lindex $columns 1 0]}]
     lassign [bounds $sources] x0 - x1 -
-    rect m1 [expr {min($ox + $x0, $sx - 36)}] [expr {$oy + $s0}] [expr {$ox + $x1}] [expr {$oy + $s1}]
+    rect m1 [expr {min($ox + $x0, $sx - 36)}] [expr {$oy + $sign * $s0}] [expr {$ox + $x1}] [expr {$oy + $sign * $s1}]
     lassign [bounds $drains] x0 - x1 -
-    rect m1 [expr {min($ox + $x0, $dx - 36)}] [expr {$oy + $d0}] \
-        [expr {max($ox + $x1, $dx + 36)}] [expr {$oy + $d1}]
-    set sy [expr {$oy + ($s0 + $s1) / 2}]
-    set dy [expr {$oy + ($d0 + $d1) / 2}]
+    set drain_x0 [expr {min($ox + $x0, $dx - 36)}]
+    set drain_x1 [expr {max($ox + $x1, $dx + 36)}]
+    rect m1 $drain_x0 [expr {$oy + $sign * $d0}] $drain_x1 [expr {$oy + $sign * $d1}]
+    set sy [expr {$oy + $sign * ($s0 + $s1) / 2}]
+    set dy [expr {$oy + $sign * ($d0 + $d1) / 2}]
     via1 $sx $sy
     via1 $dx $dy
 
-    return [list G [list $gx $gy] S [list $sx $sy] D [list $dx $dy]]
+    return [list G $gates S [list [list $sx $sy any]] D [list [list $dx $dy any]] \
+                drain_bar [list $drain_x0 [expr {$oy + $sign * $d0}] $drain_x1 [expr {$oy + $sign * $d1}]]]
 }
 
 # Poly resistors: one instance is a chain of equal straight segments in series,
-# joined by metal1 at alternate ends, and both ends leave upwards.
+# joined by metal1 at alternate ends.
 
 proc layout::resistor_plan {name} {
     set found [shapes $name]
@@ -460,9 +498,34 @@ proc layout::group {name list args} {
     variable entries
     variable options
     if {$name in $groups} {error "group $name is declared twice"}
+    set given [dict create -segment 5 -lines 1 -coverage 50 -flip {} -mirror 0]
+    foreach word $args {
+        if {$word eq "-mirror"} {
+            dict set given -mirror 1
+        } elseif {[info exists key]} {
+            dict set given $key $word
+            unset key
+        } elseif {$word in {-segment -lines -coverage -flip}} {
+            set key $word
+        } else {
+            error "group $name has no option $word"
+        }
+    }
+    if {[info exists key]} {error "group $name: $key needs a value"}
+    set lines [dict get $given -lines]
+    if {![string is integer -strict $lines] || $lines < 1} {
+        error "group $name: -lines takes a whole number from 1, not $lines"
+    }
+    set coverage [dict get $given -coverage]
+    if {![string is integer -strict $coverage] || $coverage < 1 || $coverage > 100} {
+        error "group $name: -coverage takes a percentage from 1 to 100, not $coverage"
+    }
+    foreach entry [dict get $given -flip] {
+        if {$entry ni $list} {error "group $name flips $entry, which it does not hold"}
+    }
     lappend groups $name
     set entries($name) $list
-    set options($name) [dict merge {-segment 5} $args]
+    set options($name) $given
 }
 
 proc layout::guard_ring {name} {
@@ -472,10 +535,16 @@ proc layout::guard_ring {name} {
     lappend rings $name
 }
 
-proc layout::row {direction names} {
+# A row sends its nets to the channel on its face, up or down, and those named
+# by -back to the channel behind it.
+proc layout::row {direction names args} {
     variable rows
     if {$direction ni {up down}} {error "row direction $direction is neither up nor down"}
-    lappend rows [list $direction $names]
+    set given [dict merge {-back {}} $args]
+    foreach key [dict keys $given] {
+        if {$key ne "-back"} {error "a row has no option $key"}
+    }
+    lappend rows [list $direction $names [dict get $given -back]]
 }
 
 proc layout::supplies {high low} {
@@ -495,15 +564,38 @@ proc layout::sides {args} {
     }
 }
 
+proc layout::signals {names} {
+    variable signals
+    set signals $names
+}
+
 # groups
+
+# A group takes fewer lines than it asks for where an instance has too few
+# fingers to fill them.
+proc layout::group_lines {name} {
+    variable entries
+    variable options
+    set lines [dict get $options($name) -lines]
+    set times [dict create]
+    foreach entry $entries($name) {
+        if {$entry ne "dummy"} {dict incr times $entry}
+    }
+    dict for {entry count} $times {
+        if {[kind [dict get [instance $entry] model]] ni {nmos pmos}} continue
+        set lines [expr {max(1, min($lines, int([size $entry nf]) / $count))}]
+    }
+    return $lines
+}
 
 proc layout::piece_counts {} {
     variable groups
     variable entries
     set count [dict create]
     foreach name $groups {
+        set lines [group_lines $name]
         foreach entry $entries($name) {
-            if {$entry ne "dummy"} {dict incr count $entry}
+            if {$entry ne "dummy"} {dict incr count $entry $lines}
         }
     }
     return $count
@@ -511,28 +603,34 @@ proc layout::piece_counts {} {
 
 proc layout::mos_pieces {name count} {
     variable entries
+    variable options
     variable pieces_drawn
-    set pieces {}
-    foreach entry $entries($name) {
-        if {$entry eq "dummy"} {
-            lappend pieces dummy
-            continue
+    set lines {}
+    for {set line 0} {$line < [group_lines $name]} {incr line} {
+        set pieces {}
+        foreach entry $entries($name) {
+            if {$entry eq "dummy"} {
+                lappend pieces dummy
+                continue
+            }
+            set nf [expr {int([size $entry nf])}]
+            set parts [dict get $count $entry]
+            dict incr pieces_drawn $entry
+            set index [dict get $pieces_drawn $entry]
+            set fingers [expr {$nf / $parts + ($index <= $nf % $parts ? 1 : 0)}]
+            if {$fingers < 1} {error "$entry has $nf fingers, too few for $parts pieces"}
+            set instance [instance $entry]
+            lassign [dict get $instance nets] drain gate source bulk
+            lappend pieces [dict create model [dict get $instance model] \
+                                w [expr {[size $entry w] / double($nf)}] l [size $entry l] \
+                                nf $fingers nets [list D $drain G $gate S $source] bulk $bulk \
+                                flip [expr {$entry in [dict get $options($name) -flip]}]]
         }
-        set nf [expr {int([size $entry nf])}]
-        set parts [dict get $count $entry]
-        dict incr pieces_drawn $entry
-        set index [dict get $pieces_drawn $entry]
-        set fingers [expr {$nf / $parts + ($index <= $nf % $parts ? 1 : 0)}]
-        if {$fingers < 1} {error "$entry has $nf fingers, too few for $parts pieces"}
-        set instance [instance $entry]
-        lassign [dict get $instance nets] drain gate source bulk
-        lappend pieces [dict create model [dict get $instance model] \
-                            w [expr {[size $entry w] / double($nf)}] l [size $entry l] \
-                            nf $fingers nets [list D $drain G $gate S $source] bulk $bulk]
+        lappend lines $pieces
     }
 
     set bulk {}
-    foreach piece $pieces {
+    foreach piece [concat {*}$lines] {
         if {$piece eq "dummy"} continue
         if {$bulk eq ""} {set bulk [dict get $piece bulk]}
         if {[dict get $piece bulk] ne $bulk} {
@@ -542,72 +640,146 @@ proc layout::mos_pieces {name count} {
     if {$bulk eq ""} {error "group $name holds only dummies"}
 
     # a dummy copies its nearest real neighbour in one finger, all on the bulk
-    set total [llength $pieces]
-    set filled {}
-    for {set index 0} {$index < $total} {incr index} {
-        set piece [lindex $pieces $index]
-        if {$piece ne "dummy"} {
-            lappend filled $piece
-            continue
-        }
-        set near {}
-        for {set step 1} {$near eq ""} {incr step} {
-            foreach other [list [expr {$index + $step}] [expr {$index - $step}]] {
-                if {$near eq "" && [lindex $pieces $other] ni {dummy {}}} {
-                    set near [lindex $pieces $other]
+    set filled_lines {}
+    foreach pieces $lines {
+        set total [llength $pieces]
+        set filled {}
+        for {set index 0} {$index < $total} {incr index} {
+            set piece [lindex $pieces $index]
+            if {$piece ne "dummy"} {
+                lappend filled $piece
+                continue
+            }
+            set near {}
+            for {set step 1} {$near eq ""} {incr step} {
+                foreach other [list [expr {$index + $step}] [expr {$index - $step}]] {
+                    if {$near eq "" && [lindex $pieces $other] ni {dummy {}}} {
+                        set near [lindex $pieces $other]
+                    }
                 }
             }
+            lappend filled [dict merge $near [dict create nf 1 nets [list D $bulk G $bulk S $bulk]]]
         }
-        lappend filled [dict merge $near [dict create nf 1 nets [list D $bulk G $bulk S $bulk]]]
+        lappend filled_lines $filled
     }
-    return [list $filled $bulk]
+    return [list $filled_lines $bulk]
 }
 
+# A stub runs straight across its group from the terminal, so two terminals of
+# different nets must not share a column.
+proc layout::check_columns {name terminals} {
+    variable stub_clearance
+    foreach first $terminals {
+        lassign $first net x
+        foreach second $terminals {
+            lassign $second other y
+            if {$other ne $net && abs($x - $y) < $stub_clearance} {
+                error "group $name puts $net and $other on one column"
+            }
+        }
+    }
+}
+
+# Lines stack upwards with their pieces in aligned columns, so that equal lines
+# put each net on the same columns.
 proc layout::build_mos {name count} {
     variable cell
+    variable options
     variable well_margin
     variable ring_width
     variable ring_margin
     variable device_gap
-    lassign [mos_pieces $name $count] pieces bulk
-    set kinds [lsort -unique [lmap piece $pieces {kind [dict get $piece model]}]]
+    lassign [mos_pieces $name $count] lines bulk
+    set kinds [lsort -unique [lmap piece [concat {*}$lines] {kind [dict get $piece model]}]]
     if {[llength $kinds] != 1} {error "group $name mixes nmos and pmos"}
 
     set plans {}
-    foreach piece $pieces {
-        set device [mos_cell [dict get $piece model] [dict get $piece w] [dict get $piece l] \
-                        [dict get $piece nf]]
-        lappend plans [list $device [mos_plan $device]]
+    foreach pieces $lines {
+        set line {}
+        foreach piece $pieces {
+            set device [mos_cell [dict get $piece model] [dict get $piece w] [dict get $piece l] \
+                            [dict get $piece nf] [dict get $options($name) -coverage]]
+            lappend line [list $device [mos_plan $device]]
+        }
+        lappend plans $line
     }
 
+    # columns
     set inner [expr {$well_margin + $ring_width + $ring_margin}]
+    set lefts {}
     set x $inner
-    set places {}
-    set height 0
-    foreach item $plans {
-        lassign [dict get [lindex $item 1] footprint] x0 y0 x1 y1
-        set ox [expr {$x - $x0}]
-        set oy [expr {$inner - $y0}]
-        lappend places [list $ox $oy]
-        set x [expr {$ox + $x1 + $device_gap}]
-        set height [expr {max($height, $oy + $y1)}]
+    for {set column 0} {$column < [llength [lindex $plans 0]]} {incr column} {
+        set widest 0
+        foreach line $plans {
+            lassign [dict get [lindex $line $column 1] footprint] x0 - x1 -
+            set widest [expr {max($widest, $x1 - $x0)}]
+        }
+        lappend lefts $x
+        set x [expr {$x + $widest + $device_gap}]
     }
     set width [expr {$x - $device_gap + $inner}]
-    set height [expr {$height + $inner}]
+
+    # lines, every second one upside down so that two lines share a drain bar
+    set places {}
+    set y $inner
+    set index 0
+    foreach line $plans {
+        set flip [expr {$index % 2}]
+        set tallest 0
+        set row {}
+        foreach item $line left $lefts piece [lindex $lines $index] {
+            lassign [dict get [lindex $item 1] footprint] x0 y0 x1 y1
+            set turn [expr {$flip != [dict get $piece flip]}]
+            lappend row [list [expr {$left - $x0}] [expr {$turn ? $y + $y1 : $y - $y0}] $turn]
+            set tallest [expr {max($tallest, $y1 - $y0)}]
+        }
+        lappend places $row
+        set y [expr {$y + $tallest + $device_gap}]
+        incr index
+    }
+    set height [expr {$y - $device_gap + $inner}]
 
     open_cell ${cell}_$name
     set terminals {}
-    foreach item $plans place $places piece $pieces {
-        set ends [mos_draw {*}$item {*}$place]
-        foreach terminal {G S D} {
-            lassign [dict get $ends $terminal] tx ty
-            stub $tx $ty $height
-            lappend terminals [list [dict get $piece nets $terminal] $tx]
+    set bars {}
+    foreach line $plans row $places pieces $lines {
+        set drawn {}
+        foreach item $line place $row piece $pieces {
+            set ends [mos_draw {*}$item {*}$place]
+            foreach terminal {G S D} {
+                foreach end [dict get $ends $terminal] {
+                    lappend terminals [list [dict get $piece nets $terminal] {*}$end]
+                }
+            }
+            lappend drawn [dict get $ends drain_bar]
+        }
+        lappend bars $drawn
+    }
+
+    # shared drain bars, where an upright piece meets an upside-down one above it
+    for {set index 1} {$index < [llength $bars]} {incr index} {
+        set lower [expr {$index - 1}]
+        foreach below [lindex $bars $lower] above [lindex $bars $index] \
+            low [lindex $places $lower] high [lindex $places $index] {
+            if {[lindex $low 2] || ![lindex $high 2]} continue
+            lassign $below ax0 - ax1 ay1
+            lassign $above bx0 - bx1 by1
+            rect m1 [expr {max($ax0, $bx0)}] $ay1 [expr {min($ax1, $bx1)}] $by1
         }
     }
+    check_columns $name $terminals
     if {$kinds eq "pmos"} {rect nwell 0 0 $width $height}
     return [dict create cell ${cell}_$name width $width height $height terminals $terminals \
                 ring [expr {$kinds eq "pmos" ? "n" : "p"}] net $bulk]
+}
+
+proc layout::mos_only {name} {
+    variable options
+    set given $options($name)
+    if {[dict get $given -lines] != 1 || [dict get $given -coverage] != 50
+        || [dict get $given -flip] ne ""} {
+        error "group $name: -lines, -coverage and -flip are for MOS groups"
+    }
 }
 
 proc layout::build_resistors {name} {
@@ -618,6 +790,7 @@ proc layout::build_resistors {name} {
     variable ring_width
     variable resistor_margin
     variable device_gap
+    mos_only $name
     set segment [dict get $options($name) -segment]
     set inner [expr {$well_margin + $ring_width + $resistor_margin}]
     set chains {}
@@ -655,21 +828,24 @@ proc layout::build_resistors {name} {
         set ends [resistor_draw $device $count $plan {*}$place]
         foreach terminal {A B} net [list $a $b] {
             lassign [dict get $ends $terminal] tx ty
-            stub $tx $ty $height
-            lappend terminals [list $net $tx]
+            lappend terminals [list $net $tx $ty any]
         }
     }
+    check_columns $name $terminals
     return [dict create cell ${cell}_$name width $width height $height terminals $terminals \
                 ring p net $bulk]
 }
 
+# The plates fill the space below the exits, so a capacitor leaves only upwards.
 proc layout::build_capacitors {name} {
     variable cell
     variable entries
+    variable options
     variable well_margin
     variable ring_width
     variable ring_margin
     variable capacitor_gap
+    mos_only $name
     set inner [expr {$well_margin + $ring_width + $ring_margin}]
     set x $inner
     set items {}
@@ -695,8 +871,7 @@ proc layout::build_capacitors {name} {
         set ends [capacitor_draw $device $plan $ox $oy]
         foreach terminal {T B} net $nets {
             lassign [dict get $ends $terminal] tx ty
-            stub $tx $ty $height
-            lappend terminals [list $net $tx]
+            lappend terminals [list $net $tx $ty top]
         }
     }
     return [dict create cell ${cell}_$name width $width height $height terminals $terminals \
@@ -704,7 +879,7 @@ proc layout::build_capacitors {name} {
 }
 
 # A tap ring of diffusion, licon, li, mcon and metal1 just inside the group's
-# well margin, tied by a via1 and a stub at each top corner.
+# well margin, with a via1 at each corner for ties upwards or downwards.
 proc layout::draw_ring {group} {
     variable well_margin
     variable ring_width
@@ -742,11 +917,11 @@ proc layout::draw_ring {group} {
 
     # ties
     set ties {}
-    set y [expr {$y1 - $ring_width / 2}]
-    foreach x [list [expr {$x0 + 36}] [expr {$x1 - 36}]] {
-        via1 $x $y
-        stub $x $y $height
-        lappend ties [list $net $x]
+    foreach side {top bottom} y [list [expr {$y1 - $ring_width / 2}] [expr {$y0 + $ring_width / 2}]] {
+        foreach x [list [expr {$x0 + 36}] [expr {$x1 - 36}]] {
+            via1 $x $y
+            lappend ties [list $net $x $y $side]
+        }
     }
     return $ties
 }
@@ -789,37 +964,13 @@ proc layout::build_groups {} {
 
 # top level
 
-proc layout::assign_tracks {intervals} {
-    variable track_gap
-    set ends {}
-    set result {}
-    foreach item [lsort -integer -index 1 $intervals] {
-        lassign $item net x0 x1
-        set track -1
-        for {set index 0} {$index < [llength $ends]} {incr index} {
-            if {[lindex $ends $index] + $track_gap <= $x0} {
-                set track $index
-                break
-            }
-        }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $x1
-        } else {
-            lset ends $track $x1
-        }
-        lappend result [list $net $track]
-    }
-    return $result
-}
-
 proc layout::plan_rows {built} {
     variable rows
     variable group_gap
     set plan {}
     set widest 0
     foreach row $rows {
-        lassign $row direction names
+        lassign $row direction names back
         set x 0
         set height 0
         set members {}
@@ -831,60 +982,139 @@ proc layout::plan_rows {built} {
         }
         set width [expr {$x - $group_gap}]
         set widest [expr {max($widest, $width)}]
-        lappend plan [dict create direction $direction members $members height $height width $width]
+        lappend plan [dict create direction $direction back $back members $members \
+                          height $height width $width]
     }
 
     # rows end flush on the right, where the A and B halves repeat group for group
     set shifted {}
     foreach row $plan {
         set shift [expr {$widest - [dict get $row width]}]
-        set members {}
-        set terminals {}
-        foreach member [dict get $row members] {
+        dict set row members [lmap member [dict get $row members] {
             lassign $member name x
-            lappend members [list $name [expr {$x + $shift}]]
-            foreach terminal [dict get $built $name terminals] {
-                lassign $terminal net tx
-                lappend terminals [list $net [expr {$x + $shift + $tx}]]
-            }
-        }
-        dict set row members $members
-        dict set row terminals $terminals
+            list $name [expr {$x + $shift}]
+        }]
         lappend shifted $row
     }
     return [list $shifted $widest]
 }
 
+# Row i lies between channel i above it and channel i + 1 below it.  A down row
+# is drawn upside down, so an exit to the face leaves a group through the top
+# edge of its cell and an exit to the back through the bottom edge.  Terminals
+# of one net on one column share the stub from the one farthest from the edge.
+proc layout::plan_exits {plan built} {
+    variable options
+    set index 0
+    set planned {}
+    foreach row $plan {
+        set up [expr {[dict get $row direction] eq "up"}]
+        set back [dict get $row back]
+        set exits {}
+        foreach member [dict get $row members] {
+            lassign $member name x
+            set group [dict get $built $name]
+            set wanted {}
+            set found {}
+            set farthest [dict create]
+            foreach terminal [dict get $group terminals] {
+                lassign $terminal net tx ty side
+                if {$net ni $wanted} {lappend wanted $net}
+                set behind [expr {$net in $back}]
+                if {$side ni [list any [expr {$behind ? "bottom" : "top"}]]} continue
+                if {[dict get $options($name) -mirror]} {set tx [expr {[dict get $group width] - $tx}]}
+                set channel [expr {$up != $behind ? $index : $index + 1}]
+                set key [list $net [expr {$x + $tx}] $channel]
+                if {![dict exists $farthest $key] || ($behind ? $ty > [dict get $farthest $key]
+                                                      : $ty < [dict get $farthest $key])} {
+                    dict set farthest $key $ty
+                }
+                if {$net ni $found} {lappend found $net}
+            }
+            dict for {key ty} $farthest {
+                lassign $key net tx channel
+                lappend exits [dict create net $net x $tx y $ty group $name channel $channel]
+            }
+            foreach net $wanted {
+                if {$net ni $found} {error "group $name has no exit for $net on that side of its row"}
+            }
+        }
+        dict set row exits $exits
+        lappend planned $row
+        incr index
+    }
+    return $planned
+}
+
+# Spines of nets whose channels do not overlap share a column, the first
+# column next to the rows.
+proc layout::pack_spines {nets reach} {
+    set order [lsort -command [list apply {{reach a b} {
+        set first [expr {[lindex [dict get $reach $a] 0] - [lindex [dict get $reach $b] 0]}]
+        if {$first != 0} {return $first}
+        return [string compare $a $b]
+    }} $reach] $nets]
+    set columns {}
+    foreach net $order {
+        lassign [dict get $reach $net] first last
+        set column 0
+        while {$column < [llength $columns] && [lindex $columns $column 0] >= $first} {incr column}
+        if {$column == [llength $columns]} {lappend columns [list 0 {}]}
+        lset columns $column [list $last [concat [lindex $columns $column 1] [list $net]]]
+    }
+    return [lmap column $columns {lindex $column 1}]
+}
+
 proc layout::plan_spines {plan widest} {
     variable supplies
+    variable signals
+    variable signal_weight
     variable spine_pitch
     variable supply_width
     variable edge_gap
-    set channels_of [dict create]
-    set positions [dict create]
-    set index 0
+    set spans [dict create]
     foreach row $plan {
-        foreach terminal [dict get $row terminals] {
-            lassign $terminal net x
+        foreach exit [dict get $row exits] {
+            set net [dict get $exit net]
             if {$net in $supplies} continue
-            if {![dict exists $channels_of $net] || $index ni [dict get $channels_of $net]} {
-                dict lappend channels_of $net $index
+            set key [list $net [dict get $exit channel]]
+            set x [dict get $exit x]
+            if {[dict exists $spans $key]} {
+                lassign [dict get $spans $key] x0 x1
+                dict set spans $key [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+            } else {
+                dict set spans $key [list $x $x]
             }
-            dict lappend positions $net $x
         }
-        incr index
+    }
+
+    # A spine goes to the side that needs the shorter tracks to reach it, and
+    # track lengths count several times over in a channel with signals.
+    set loud {}
+    dict for {key span} $spans {
+        lassign $key net channel
+        if {$net in $signals && $channel ni $loud} {lappend loud $channel}
+    }
+    set channels_of [dict create]
+    set cost [dict create]
+    dict for {key span} $spans {
+        lassign $key net channel
+        lassign $span x0 x1
+        set weight [expr {$channel in $loud ? $signal_weight : 1}]
+        dict lappend channels_of $net $channel
+        dict incr cost $net [expr {$weight * ($x0 - ($widest - $x1))}]
     }
     set west {}
     set east {}
+    set reach [dict create]
     dict for {net list} $channels_of {
         if {[llength $list] < 2} continue
-        set xs [dict get $positions $net]
-        if {[tcl::mathop::+ {*}$xs] < [llength $xs] * $widest / 2.0} {
-            lappend west $net
-        } else {
-            lappend east $net
-        }
+        set list [lsort -integer $list]
+        dict set reach $net [list [lindex $list 0] [lindex $list end]]
+        if {[dict get $cost $net] < 0} {lappend west $net} else {lappend east $net}
     }
+    set west [lreverse [pack_spines $west $reach]]
+    set east [pack_spines $east $reach]
 
     set spine [dict create]
     set x 0
@@ -893,22 +1123,178 @@ proc layout::plan_spines {plan widest} {
         dict set spine $net left $x
         set x [expr {$x + $supply_width / 2 + $spine_pitch}]
     }
-    foreach net [lsort $west] {
-        dict set spine $net left $x
+    foreach column $west {
+        foreach net $column {dict set spine $net left $x}
         incr x $spine_pitch
     }
     set origin [expr {$x + $edge_gap}]
     set x [expr {$origin + $widest + $edge_gap}]
-    foreach net [lsort $east] {
-        dict set spine $net right $x
+    foreach column $east {
+        foreach net $column {dict set spine $net right $x}
         incr x $spine_pitch
     }
-    foreach net [lreverse $supplies] {
-        set x [expr {$x + $supply_width / 2}]
-        dict set spine $net right $x
-        set x [expr {$x + $supply_width / 2 + $spine_pitch}]
+    return [list $spine $origin $x]
+}
+
+# Where a stub from the row above and one from the row below share a column,
+# the track of the upper one must lie higher, or the two would overlap.  Among
+# the nets free to go next, the one whose stubs come most from above goes
+# highest, and signal stubs count several times over.  A net then joins the
+# track above it where the two neither overlap nor constrain each other.
+proc layout::order_tracks {nets stubs spans} {
+    variable stub_clearance
+    variable track_gap
+    variable signals
+    variable signal_weight
+    set score [dict create]
+    set later [dict create]
+    foreach net $nets {
+        dict set score $net 0
+        dict set later $net {}
     }
-    return [list $spine $origin [expr {$x - $spine_pitch}]]
+    foreach part {upper lower} sign {1 -1} {
+        foreach stub [dict get $stubs $part] {
+            set net [lindex $stub 0]
+            if {$net ni $nets} continue
+            dict incr score $net [expr {$sign * ($net in $signals ? $signal_weight : 1)}]
+        }
+    }
+    foreach upper [dict get $stubs upper] {
+        lassign $upper net x
+        if {$net ni $nets} continue
+        foreach lower [dict get $stubs lower] {
+            lassign $lower other y
+            if {$other eq $net || $other ni $nets || abs($x - $y) >= $stub_clearance} continue
+            if {$other ni [dict get $later $net]} {dict lappend later $net $other}
+        }
+    }
+
+    set waiting [lsort $nets]
+    set order {}
+    while {$waiting ne ""} {
+        set best {}
+        foreach net $waiting {
+            set free 1
+            foreach other $waiting {
+                if {$net in [dict get $later $other]} {set free 0}
+            }
+            if {$free && ($best eq "" || [dict get $score $net] > [dict get $score $best])} {
+                set best $net
+            }
+        }
+        if {$best eq ""} {error "stubs of [join $waiting {, }] cross in one channel"}
+        lappend order $best
+        set waiting [lsearch -all -inline -not -exact $waiting $best]
+    }
+
+    set tracks {}
+    foreach net $order {
+        lassign [dict get $spans $net] x0 x1
+        set joins [expr {[llength $tracks] > 0}]
+        foreach other [lindex $tracks end] {
+            lassign [dict get $spans $other] y0 y1
+            if {!($x1 + $track_gap <= $y0 || $y1 + $track_gap <= $x0)
+                || $net in [dict get $later $other] || $other in [dict get $later $net]} {
+                set joins 0
+            }
+        }
+        if {$joins} {
+            lset tracks end [concat [lindex $tracks end] [list $net]]
+        } else {
+            lappend tracks [list $net]
+        }
+    }
+    return $tracks
+}
+
+# A channel holds, from the top, the supply rails of the row above, the tracks
+# and the supply rails of the row below, at offsets that count down from its
+# top edge.  Signal tracks keep a wider pitch from their neighbours.
+proc layout::plan_channel {stubs spine origin total ports_here} {
+    variable supplies
+    variable signals
+    variable left
+    variable right
+    variable channel_margin
+    variable track_pitch
+    variable signal_pitch
+    variable rail_pitch
+    lassign $supplies high low
+
+    set parts [dict create]
+    set spans [dict create]
+    foreach part {upper lower} {
+        foreach stub [dict get $stubs $part] {
+            lassign $stub net x
+            if {![dict exists $parts $net] || $part ni [dict get $parts $net]} {
+                dict lappend parts $net $part
+            }
+            if {$net in $supplies} continue
+            set x [expr {$x + $origin}]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] x0 x1
+                dict set spans $net [list [expr {min($x0, $x - 38)}] [expr {max($x1, $x + 38)}]]
+            } else {
+                dict set spans $net [list [expr {$x - 38}] [expr {$x + 38}]]
+            }
+        }
+    }
+    dict for {net span} $spans {
+        lassign $span x0 x1
+        if {[dict exists $spine $net left]} {set x0 [expr {[dict get $spine $net left] - 38}]}
+        if {[dict exists $spine $net right]} {set x1 [expr {[dict get $spine $net right] + 38}]}
+        if {$net in $ports_here && $net in $left} {set x0 0}
+        if {$net in $ports_here && $net in $right} {set x1 $total}
+        dict set spans $net [list $x0 $x1]
+    }
+
+    # slots from the top
+    set slots {}
+    foreach net [list $low $high] {
+        if {[dict exists $parts $net] && "upper" in [dict get $parts $net]} {
+            lappend slots [list rail upper $net]
+        }
+    }
+    foreach track [order_tracks [lsort [dict keys $spans]] $stubs $spans] {
+        lappend slots [list track $track]
+    }
+    foreach net [list $high $low] {
+        if {[dict exists $parts $net] && "lower" in [dict get $parts $net]} {
+            lappend slots [list rail lower $net]
+        }
+    }
+
+    set offset $channel_margin
+    set rails [dict create]
+    set ys [dict create]
+    set previous {}
+    foreach slot $slots {
+        if {$previous ne ""} {
+            set loud 0
+            foreach item [list $previous $slot] {
+                if {[lindex $item 0] eq "track"} {
+                    foreach net [lindex $item 1] {
+                        if {$net in $signals} {set loud 1}
+                    }
+                }
+            }
+            if {$loud} {
+                incr offset $signal_pitch
+            } elseif {[lindex $previous 0] eq "rail" && [lindex $slot 0] eq "rail"} {
+                incr offset $rail_pitch
+            } else {
+                incr offset $track_pitch
+            }
+        }
+        if {[lindex $slot 0] eq "rail"} {
+            dict set rails [lindex $slot 1] [lindex $slot 2] $offset
+        } else {
+            foreach net [lindex $slot 1] {dict set ys $net $offset}
+        }
+        set previous $slot
+    }
+    return [dict create rails $rails ys $ys spans $spans \
+                height [expr {$offset + $channel_margin}]]
 }
 
 proc layout::plan_channels {plan spine origin total} {
@@ -919,170 +1305,206 @@ proc layout::plan_channels {plan spine origin total} {
     foreach net $ports {
         if {$net ni [concat $supplies $left $right]} {error "port $net is on no side"}
     }
-    set reached [dict create]
-    set planned {}
+    set count [expr {[llength $plan] + 1}]
+    set stubs [lrepeat $count {upper {} lower {}}]
     set index 0
     foreach row $plan {
-        set spans [dict create]
-        foreach terminal [dict get $row terminals] {
-            lassign $terminal net x
-            if {$net in $supplies} continue
-            set x [expr {$x + $origin}]
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] x0 x1
-                dict set spans $net [list [expr {min($x0, $x - 38)}] [expr {max($x1, $x + 38)}]]
-            } else {
-                dict set spans $net [list [expr {$x - 38}] [expr {$x + 38}]]
-            }
+        foreach exit [dict get $row exits] {
+            set channel [dict get $exit channel]
+            set part [expr {$channel == $index ? "lower" : "upper"}]
+            set list [lindex $stubs $channel]
+            dict lappend list $part [list [dict get $exit net] [dict get $exit x]]
+            lset stubs $channel $list
         }
-        set intervals {}
-        dict for {net span} $spans {
-            lassign $span x0 x1
-            if {[dict exists $spine $net left]} {set x0 [expr {[dict get $spine $net left] - 38}]}
-            if {[dict exists $spine $net right]} {set x1 [expr {[dict get $spine $net right] + 38}]}
-            if {![dict exists $reached $net]} {
-                if {$net in $left} {
-                    set x0 0
-                    dict set reached $net $index
-                } elseif {$net in $right} {
-                    set x1 $total
-                    dict set reached $net $index
-                }
-            }
-            lappend intervals [list $net $x0 $x1]
-        }
-        set tracks [assign_tracks $intervals]
-        set used [llength [lsort -unique [lmap item $tracks {lindex $item 1}]]]
-        set slots [expr {max($used + 2, 3)}]
-        lassign $supplies high low
-        set assigned [dict create $low 0 $high [expr {$slots - 1}]]
-        foreach item $tracks {
-            lassign $item net track
-            dict set assigned $net [expr {$track + 1}]
-        }
-        dict set row slots $slots
-        dict set row assigned $assigned
-        dict set row intervals $intervals
-        lappend planned $row
         incr index
+    }
+
+    # a port leaves the cell from the first channel that holds it
+    set reached [dict create]
+    set channels {}
+    for {set channel 0} {$channel < $count} {incr channel} {
+        set here [lindex $stubs $channel]
+        set nets [lsort -unique [lmap stub [concat [dict get $here upper] [dict get $here lower]] {
+            lindex $stub 0
+        }]]
+        if {$nets eq ""} {
+            lappend channels {}
+            continue
+        }
+        set ports_here {}
+        foreach net [concat $left $right] {
+            if {$net in $nets && ![dict exists $reached $net]} {
+                dict set reached $net $channel
+                lappend ports_here $net
+            }
+        }
+        lappend channels [plan_channel $here $spine $origin $total $ports_here]
     }
     foreach net [concat $left $right] {
         if {![dict exists $reached $net]} {error "port $net has no pin in the cell"}
     }
-    return [list $planned $reached]
+    return [list $channels $reached]
 }
 
-# From the bottom up: a down row has its channel below it, an up row above it,
-# and the axis between the last up row and the first down row has no channel.
-proc layout::stack_rows {plan} {
+# Where two rows meet with no channel between them, the axis gap parts them.
+proc layout::stack {plan channels} {
     variable axis_gap
-    variable track_pitch
-    variable channel_margin
-    set y 0
-    set previous {}
-    set stacked {}
-    foreach row [lreverse $plan] {
-        set direction [dict get $row direction]
-        set channel [expr {2 * $channel_margin + ([dict get $row slots] - 1) * $track_pitch}]
-        if {$previous eq "down" && $direction eq "up"} {incr y $axis_gap}
-        if {$direction eq "down"} {
-            dict set row channel [list $y [expr {$y + $channel}]]
-            incr y $channel
-            dict set row base $y
-            incr y [dict get $row height]
-        } else {
-            dict set row base $y
-            incr y [dict get $row height]
-            dict set row channel [list $y [expr {$y + $channel}]]
-            incr y $channel
+    set height 0
+    foreach channel $channels row [concat $plan {{}}] {
+        if {$channel ne ""} {
+            incr height [dict get $channel height]
+        } elseif {$height > 0 && $row ne ""} {
+            incr height $axis_gap
         }
-        set previous $direction
-        lappend stacked $row
+        if {$row ne ""} {incr height [dict get $row height]}
     }
-    return [list [lreverse $stacked] $y]
+
+    set y $height
+    set rows {}
+    set tops {}
+    foreach channel $channels row [concat $plan {{}}] {
+        if {$channel ne ""} {
+            lappend tops $y
+            incr y -[dict get $channel height]
+        } else {
+            lappend tops {}
+            if {$y < $height && $row ne ""} {incr y -$axis_gap}
+        }
+        if {$row ne ""} {
+            dict set row top $y
+            incr y -[dict get $row height]
+            dict set row base $y
+            lappend rows $row
+        }
+    }
+    return [list $rows $tops $height]
 }
 
-proc layout::draw_row {row built spine origin} {
+proc layout::track_y {channels tops channel net part} {
     variable supplies
-    variable track_pitch
-    variable track_width
-    variable channel_margin
-    variable supply_width
-    variable rail_width
-    variable rail_via_pitch
-    set direction [dict get $row direction]
-    lassign [dict get $row channel] c0 c1
-    set base [dict get $row base]
-    set top [expr {$base + [dict get $row height]}]
-    set ys [dict create]
-    dict for {net track} [dict get $row assigned] {
-        if {$direction eq "up"} {
-            dict set ys $net [expr {$c0 + $channel_margin + $track * $track_pitch}]
-        } else {
-            dict set ys $net [expr {$c1 - $channel_margin - $track * $track_pitch}]
-        }
-    }
+    set planned [lindex $channels $channel]
+    set top [lindex $tops $channel]
+    if {$net in $supplies} {return [expr {$top - [dict get $planned rails $part $net]}]}
+    return [expr {$top - [dict get $planned ys $net]}]
+}
 
-    # groups and their stubs
-    set landed [dict create]
+proc layout::draw_row {row index built channels tops origin} {
+    variable options
+    set up [expr {[dict get $row direction] eq "up"}]
+    set base [dict get $row base]
+    set tall [dict get $row height]
+    set placed [dict create]
     foreach member [dict get $row members] {
         lassign $member name x
         set group [dict get $built $name]
         set gx [expr {$x + $origin}]
         set height [dict get $group height]
-        if {$direction eq "up"} {
-            getcell [dict get $group cell] child 0 0 parent $gx $base
-            set from [expr {$base + $height - 10}]
+        set oy [expr {$up ? $base + $tall - $height : $base + $height}]
+        set turn [lindex {{} v h 180} [expr {!$up + 2 * [dict get $options($name) -mirror]}]]
+        if {[dict get $options($name) -mirror]} {incr gx [dict get $group width]}
+        getcell [dict get $group cell] {*}$turn child 0 0 parent $gx $oy
+        dict set placed $name $oy
+    }
+
+    set landed {}
+    foreach exit [dict get $row exits] {
+        set net [dict get $exit net]
+        set channel [dict get $exit channel]
+        set oy [dict get $placed [dict get $exit group]]
+        set py [expr {$up ? $oy + [dict get $exit y] : $oy - [dict get $exit y]}]
+        set part [expr {$channel == $index ? "lower" : "upper"}]
+        set px [expr {[dict get $exit x] + $origin}]
+        lappend landed [list $channel $part $net $px $py [track_y $channels $tops $channel $net $part]]
+    }
+    return $landed
+}
+
+# Two stubs of one net that land on a track too close for two via2 cuts share
+# the cut of the first, joined to it on metal2.
+proc layout::draw_stubs {landed} {
+    variable stub_clearance
+    set cuts {}
+    foreach item $landed {
+        lassign $item - - net px py ty
+        stub $px $py $ty
+        set near {}
+        foreach cut $cuts {
+            lassign $cut other x y
+            if {$other eq $net && $y == $ty && abs($x - $px) < $stub_clearance} {set near $x}
+        }
+        if {$near eq ""} {
+            via2 $px $ty
+            lappend cuts [list $net $px $ty]
         } else {
-            getcell [dict get $group cell] v child 0 0 parent $gx $top
-            set from [expr {$top - $height + 10}]
-        }
-        foreach terminal [dict get $group terminals] {
-            lassign $terminal net tx
-            set tx [expr {$gx + $tx}]
-            set ty [dict get $ys $net]
-            stub $tx $from $ty
-            via2 $tx $ty
-            dict lappend landed $net $tx
+            rect m2 [expr {min($near, $px) - 28}] [expr {$ty - 38}] [expr {max($near, $px) + 28}] [expr {$ty + 38}]
         }
     }
+}
 
-    # tracks
+proc layout::draw_channels {channels tops spine landed total} {
+    variable supplies
+    variable track_width
+    variable supply_width
+    variable rail_width
+    variable rail_via_pitch
     set half [expr {$track_width / 2}]
-    foreach item [dict get $row intervals] {
-        lassign $item net x0 x1
-        set ty [dict get $ys $net]
-        rect m3 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
-    }
+    set channel -1
+    foreach planned $channels top $tops {
+        incr channel
+        if {$planned eq ""} continue
 
-    # supply tracks and their rails
-    foreach net $supplies {
-        set ty [dict get $ys $net]
-        set x0 [expr {[dict get $spine $net left] - $supply_width / 2}]
-        set x1 [expr {[dict get $spine $net right] + $supply_width / 2}]
-        rect m3 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
-        rect m4 $x0 [expr {$ty - $rail_width / 2}] $x1 [expr {$ty + $rail_width / 2}]
-        set taken {}
-        if {[dict exists $landed $net]} {set taken [dict get $landed $net]}
-        for {set x [expr {$x0 + 120}]} {$x <= $x1 - 120} {incr x $rail_via_pitch} {
-            set free 1
-            foreach t $taken {
-                if {abs($t - $x) < 110} {set free 0}
+        # tracks
+        dict for {net span} [dict get $planned spans] {
+            lassign $span x0 x1
+            set ty [expr {$top - [dict get $planned ys $net]}]
+            rect m3 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
+        }
+
+        # supply rails
+        dict for {part list} [dict get $planned rails] {
+            dict for {net offset} $list {
+                set ty [expr {$top - $offset}]
+                set x0 [expr {[dict get $spine $net left] - $supply_width / 2}]
+                set x1 $total
+                rect m3 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
+                rect m4 $x0 [expr {$ty - $rail_width / 2}] $x1 [expr {$ty + $rail_width / 2}]
+                set taken {}
+                foreach item $landed {
+                    if {[lrange $item 0 2] eq [list $channel $part $net]} {lappend taken [lindex $item 3]}
+                }
+                for {set x [expr {$x0 + 120}]} {$x <= $x1 - 120} {incr x $rail_via_pitch} {
+                    set free 1
+                    foreach t $taken {
+                        if {abs($t - $x) < 110} {set free 0}
+                    }
+                    if {$free} {via3 $x $ty}
+                }
             }
-            if {$free} {via3 $x $ty}
+        }
+    }
+}
+
+proc layout::spine_ys {channels tops net} {
+    variable supplies
+    set ys {}
+    foreach planned $channels top $tops {
+        if {$planned eq ""} continue
+        if {$net in $supplies} {
+            dict for {part list} [dict get $planned rails] {
+                if {[dict exists $list $net]} {lappend ys [expr {$top - [dict get $list $net]}]}
+            }
+        } elseif {[dict exists $planned ys $net]} {
+            lappend ys [expr {$top - [dict get $planned ys $net]}]
         }
     }
     return $ys
 }
 
-proc layout::draw_spines {spine track_y} {
+proc layout::draw_spines {spine channels tops} {
     variable supplies
     variable supply_width
     dict for {net sides} $spine {
-        set ys {}
-        foreach list $track_y {
-            if {[dict exists $list $net]} {lappend ys [dict get $list $net]}
-        }
+        set ys [spine_ys $channels $tops $net]
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - 38}]
         set y1 [expr {[tcl::mathfunc::max {*}$ys] + 38}]
         dict for {side x} $sides {
@@ -1100,7 +1522,7 @@ proc layout::draw_spines {spine track_y} {
     }
 }
 
-proc layout::draw_pins {spine track_y reached total} {
+proc layout::draw_pins {spine channels tops reached total} {
     variable ports
     variable supplies
     variable right
@@ -1111,12 +1533,13 @@ proc layout::draw_pins {spine track_y reached total} {
     foreach net $ports {
         incr index
         if {$net in $supplies} {
-            set ty [dict get [lindex $track_y 0] $net]
+            set ty [lindex [spine_ys $channels $tops $net] 0]
             set x0 [expr {[dict get $spine $net left] - $supply_width / 2}]
             pin $net metal4 $x0 [expr {$ty - $rail_width / 2}] [expr {$x0 + 200}] \
                 [expr {$ty + $rail_width / 2}] $index
         } else {
-            set ty [dict get [lindex $track_y [dict get $reached $net]] $net]
+            set channel [dict get $reached $net]
+            set ty [expr {[lindex $tops $channel] - [dict get [lindex $channels $channel] ys $net]}]
             set x0 [expr {$net in $right ? $total - 100 : 0}]
             pin $net metal3 $x0 [expr {$ty - $track_width / 2}] [expr {$x0 + 100}] \
                 [expr {$ty + $track_width / 2}] $index
@@ -1129,15 +1552,20 @@ proc layout::draw {} {
     set built [build_groups]
     open_cell $cell
     lassign [plan_rows $built] plan widest
+    set plan [plan_exits $plan $built]
     lassign [plan_spines $plan $widest] spine origin total
-    lassign [plan_channels $plan $spine $origin $total] plan reached
-    lassign [stack_rows $plan] plan height
-    set track_y {}
+    lassign [plan_channels $plan $spine $origin $total] channels reached
+    lassign [stack $plan $channels] plan tops height
+    set landed {}
+    set index 0
     foreach row $plan {
-        lappend track_y [draw_row $row $built $spine $origin]
+        lappend landed {*}[draw_row $row $index $built $channels $tops $origin]
+        incr index
     }
-    draw_spines $spine $track_y
-    draw_pins $spine $track_y $reached $total
+    draw_stubs $landed
+    draw_channels $channels $tops $spine $landed $total
+    draw_spines $spine $channels $tops
+    draw_pins $spine $channels $tops $reached $total
     return [list $total $height]
 }
 
