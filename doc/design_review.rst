@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture review found seventeen faults in the plan, each with a failing case and a fix. The table gives, for each, the test or run that covers it in the project. A row whose part is not built says so. The stage-1 rows are those of ``signoff/vga.toml``, run at the five locked corners on the extracted netlist.
+The architecture review found seventeen faults in the architecture, each with a failing case and a fix. The table gives, for each, the test or run that covers it in the project. A row whose part is not built says so. The stage-1 rows are those of ``signoff/vga.toml``, run at the five locked corners on the extracted netlist.
 
 Architecture review
 -------------------
@@ -104,7 +104,7 @@ Architecture review
 Stage common-mode control
 -------------------------
 
-The plan holds each stage's output level by steering a correction current through the resistor between the active-inductor follower and the load gate, with the follower at a fixed current. The built stage does three things differently.
+The architecture holds each stage's output level by steering a correction current through the resistor between the active-inductor follower and the load gate, with the follower at a fixed current. The built stage does three things differently.
 
 The loads' sources and their well sit on a node ``VSRC`` fed from VDD by a PMOS header. A level amplifier compares the main output common mode with the reference ``VCM`` and drives the header. Single-device runs showed the uncorrected level moving from about 1.09 V at the lowest setting at ss_cold to 1.63 V at the highest at ff_hot. Moving 0.6 V through the follower resistor costs 0.6 V over that resistor on each side, while the resistor must stay at 1 to 4 kΩ for the peaking, which is 150 to 460 µA a side against a 0.86 mA stage.
 
@@ -112,7 +112,7 @@ The share sources are driven by a second amplifier, which holds the main output 
 
 The follower sinks mirror the generator's output, so the follower carries the load's target current and the ratio of follower gm to load gm, which sets the peaking, holds over the control range. A fixed follower peaks by 7.8 to 10.1 dB at the lowest setting in the review's runs.
 
-One reviewer, given the plan, the faults above, the second review's cases and this change, tried to break the schematic by simulation. The findings and what became of them:
+One reviewer, given the architecture, the faults above, the second review's cases and this change, tried to break the schematic by simulation. The findings and what became of them:
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +157,8 @@ One reviewer, given the plan, the faults above, the second review's cases and th
 
 The reviewer did not examine extracted parasitics, the trim DAC's standing current, noise, PSRR, group delay, the supply at ±5% or the crossed corners, and ran transients only, no loop-gain analysis.
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ A generator forms the target load current a·I2 − b·I1 once, at a quarter of 
 - The share loop compares the main output common mode, taken from ``res_high_po`` sense resistors with ``cap_mim_m3_1`` capacitors across them, with the output of a quarter-scale replica half circuit whose load carries the generator's current. Its amplifier drives the share sources. When the two outputs agree, the main loads carry what the replica's load carries.
 - The level loop compares the main output common mode with ``VCM`` and drives a PMOS header that feeds the loads' sources and their well (node ``VSRC``). A resistor in series with its compensation capacitor gives the loop a zero.
 
-The follower sinks mirror the generator's output too, so each follower carries the load's target current. The ratio of follower gm to load gm, which sets the peaking, then holds over the control range. The reasons for these loops in place of the plan's correction current through the follower resistor are in the design review.
+The follower sinks mirror the generator's output too, so each follower carries the load's target current. The ratio of follower gm to load gm, which sets the peaking, then holds over the control range. The reasons for these loops in place of the architecture's correction current through the follower resistor are in the design review.
 
 At y = -y_max the target exceeds half the tail current, so the share loop holds the share sources off and the loads carry the whole input current. There the stage is most linear and its gain is lowest.
 
@@ -175,7 +175,7 @@ The law is far from a straight line. The gain stays near its lowest value up to 
 Figures after extraction
 ------------------------
 
-The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of the first sizing, the run of the commit that records these figures. A figure that misses its limit is marked.
+The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of the first sizing, run at commit 2d51054 in a fresh clone. A figure that misses its limit is marked.
 
 .. list-table::
    :header-rows: 1
@@ -267,5 +267,5 @@ Open rows
 
 Each missed row stands in the pending list with its best figure. The misses point at the stage sizing search rather than at the circuit's form, with two exceptions that the search must settle.
 
-- Bandwidth and gain at the highest setting. The gain-bandwidth product at ss_hot is about 2.5 GHz against the 5 GHz that 18.5 dB and 600 MHz need. The next stage's Miller capacitance is the largest load, which the cross-coupled neutralisation planned for the search removes.
+- Bandwidth and gain at the highest setting. The gain-bandwidth product at ss_hot is about 2.5 GHz against the 5 GHz that 18.5 dB and 600 MHz need. An estimate from the device sizes puts the next stage's Miller capacitance, about 40 fF, as the largest part of each output's load. The architecture gives the search cross-coupled neutralisation to cancel it.
 - HD3 at the cold corners. The follower sinks leave saturation at the lowest settings. A run on the extracted layout with the followers at three quarters of the load current reached -57 to -69 dBc at tt, ss_cold and the hot corners, and -50 dBc at ff_cold, but brought 1.2 to 2.1 dB of peaking at four corners.

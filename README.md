@@ -54,4 +54,4 @@ The second runs the tests:
 
 ## Sign-off time on two cores
 
-Not timed yet.
+At commit 2d51054, in a fresh clone, `taskset -c 0,1 signoff run signoff/vga.toml` took 10 min 42 s, of which the benches on the extracted netlist (five corners and ten mismatch samples) took 639 s. The whole of `.ci/run` pinned the same way took 11 min 22 s.
