@@ -1,7 +1,6 @@
 """The tanvo command line."""
 
 import argparse
-import importlib
 import sys
 from pathlib import Path
 
@@ -17,17 +16,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def load_schema():
-    # the netlist writer owns the schema of the sizes file
-    try:
-        module = importlib.import_module("tanvo.netlist")
-    except ModuleNotFoundError as error:
-        if error.name != "tanvo.netlist":
-            raise
-        raise Error("the sizes schema is not defined yet (tanvo.netlist.SCHEMA)") from None
-    try:
-        return module.SCHEMA
-    except AttributeError:
-        raise Error("tanvo.netlist defines no SCHEMA") from None
+    return netlist.SCHEMA
 
 
 def check_sizes(arguments):
@@ -76,21 +65,26 @@ def add_netlist(parser):
 
 def run_benches(arguments):
     results = bench.simulate(arguments.block, arguments.corner, arguments.folder, arguments.workers, arguments.param)
-    failed = False
     for (name, corner), found in results.items():
-        if isinstance(found, Exception):
-            print(f"{corner} {name}: failed, {found}")
-            failed = True
-            continue
         print(f"{corner} {name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in sorted(found.items())))
-    return FAILURE if failed else 0
+    return 0
+
+
+def count(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of 1 or more")
+    return int(text)
+
+
+def add_runs(parser, what, folder):
+    parser.add_argument("block", help=f"the block whose {what}, such as stage1")
+    parser.add_argument("--corner", action="append", help="a corner of the limits file (repeat it); default: every corner")
+    parser.add_argument("--workers", type=count, default=None, help="parallel ngspice runs; default: the cores")
+    parser.add_argument("--folder", type=Path, default=Path(folder), help="default: %(default)s")
 
 
 def add_sim(parser):
-    parser.add_argument("block", help="the block whose benches run, such as stage1")
-    parser.add_argument("--corner", action="append", help="a corner of the limits file (repeat it); default: every corner")
-    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs; default: the cores")
-    parser.add_argument("--folder", type=Path, default=Path("build/sim"), help="default: %(default)s")
+    add_runs(parser, "benches run", "build/sim")
     parser.add_argument("--param", action="append", metavar="NAME=VALUE", help="override a bench parameter, such as vcm=1.3 (repeat it)")
     parser.set_defaults(handler=run_benches)
 
@@ -109,10 +103,7 @@ def run_law(arguments):
 
 
 def add_law(parser):
-    parser.add_argument("block", help="the block whose gain law runs, such as stage1")
-    parser.add_argument("--corner", action="append", help="a corner of the limits file (repeat it); default: every corner")
-    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs; default: the cores")
-    parser.add_argument("--folder", type=Path, default=Path("build/law"), help="default: %(default)s")
+    add_runs(parser, "gain law runs", "build/law")
     parser.set_defaults(handler=run_law)
 
 

@@ -1,5 +1,3 @@
-import sys
-import types
 from pathlib import Path
 
 import pytest
@@ -63,16 +61,10 @@ def test_sizes_check_nokit(schema, tmp_path):
     assert cli.main(["sizes", "check", "--file", str(path)]) == 1
 
 
-def test_sizes_check_without_the_netlist_module(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "tanvo.netlist", None)
-    status = cli.main(["sizes", "check", "--file", str(GOOD)])
-    assert (status, "schema is not defined yet" in capsys.readouterr().err) == (1, True)
-
-
-def test_sizes_check_without_a_schema(monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "tanvo.netlist", types.ModuleType("tanvo.netlist"))
-    status = cli.main(["sizes", "check", "--file", str(GOOD)])
-    assert (status, "defines no SCHEMA" in capsys.readouterr().err) == (1, True)
+def test_sizes_check_on_the_design(capsys):
+    root = Path(__file__).resolve().parent.parent
+    assert cli.main(["sizes", "check", "--file", str(root / "design" / "sizes.toml")]) == 0
+    assert "kit sky130A" in capsys.readouterr().out
 
 
 def test_no_command():
@@ -90,3 +82,12 @@ def test_sizes_without_action():
 def test_usage_error_is_one_line(capsys):
     usage_status(["sizes", "check", "--bogus"])
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_workers_must_be_a_count():
+    assert usage_status(["sim", "stage1", "--workers", "0"]) == 2
+
+
+def test_unknown_block_fails(capsys):
+    assert cli.main(["sim", "stage9"]) == 1
+    assert "no benches for stage9" in capsys.readouterr().err
