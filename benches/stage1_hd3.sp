@@ -7,7 +7,7 @@ vinn inn 0 dc {vcm} sin({vcm} -0.25 20e6)
 .control
 set fourgridsize=1024
 
-* ten periods settle the loops; fourier reads the last period
+* fourier reads the last of ten periods, once the loops have settled
 let ylow = -ymax
 alterparam y = $&ylow
 reset

@@ -1,4 +1,4 @@
-* vga_stage1, written by tanvo netlist from design/sizes.toml; edit the sizes file, not this one
+* vga_stage1, written by tanvo netlist from design/sizes.toml, which is the file to edit
 .subckt vga_stage1 VDD VSS INP INN OUTP OUTN I1 I2 IB VCM
 XMR1 I1 I1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XMR2 I2 I2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9

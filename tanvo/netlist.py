@@ -169,7 +169,7 @@ def lines(cell, found):
 
 def text(cell, sizes_path):
     found = sizes.read(sizes_path, SCHEMA)
-    head = [f"* {cell}, written by tanvo netlist from {Path(sizes_path).as_posix()}; edit the sizes file, not this one"]
+    head = [f"* {cell}, written by tanvo netlist from {Path(sizes_path).as_posix()}, which is the file to edit"]
     return "\n".join(head + lines(cell, found)) + "\n"
 
 
