@@ -55,7 +55,7 @@ The stage common mode is 1.2 V. The benches set I0 to about 20 µA with an ideal
 Sizes
 -----
 
-All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is written from it by ``tanvo netlist``. This is the first sizing, chosen from the runs below. The stage sizing search replaces it.
+All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is written from it by ``tanvo netlist``. This is the first sizing, chosen from the runs below. The stage sizing search replaces it. The follower resistors are 0.6 µm long. At the kit's 0.5 µm minimum the generator draws a body under 0.35 µm, which breaks P+poly.1a, so the sizes reader refuses a ``res_high_po_0p35`` shorter than 0.51 µm.
 
 .. list-table::
    :header-rows: 1

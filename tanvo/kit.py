@@ -27,6 +27,8 @@ class Model:
     w_min: float | None = None
     l_max: float | None = None
     w_max: float | None = None
+    # the shortest length that the kit's generator draws clean, where that is longer than l_min
+    l_drawn: float | None = None
 
     @property
     def spice(self):
@@ -41,7 +43,8 @@ MODELS = {
         Model("nfet_01v8_lvt", "mosfet", l_min=0.15, w_min=0.42),
         Model("pfet_01v8", "mosfet", l_min=0.15, w_min=0.42),
         Model("pfet_01v8_lvt", "mosfet", l_min=0.35, w_min=0.42),
-        Model("res_high_po_0p35", "resistor", l_min=0.5, w_min=0.35, w_max=0.35),
+        # the generator draws the body 0.16 um short of l, and a body under 0.35 um breaks P+poly.1a
+        Model("res_high_po_0p35", "resistor", l_min=0.5, w_min=0.35, w_max=0.35, l_drawn=0.51),
         Model("res_xhigh_po_0p35", "resistor", l_min=0.5, w_min=0.35, w_max=0.35),
         Model("cap_mim_m3_1", "capacitor", l_min=2.0, w_min=2.0, l_max=30.0, w_max=30.0),
         Model("pnp_05v5_W3p40L3p40", "bjt"),

@@ -237,6 +237,8 @@ class Reader:
         model = self.model(key, entry, models)
         l = self.size(key, entry, "l")
         self.limit(key + ".l", "length", l, model.l_min, model.l_max, model)
+        if model.l_drawn is not None and l < model.l_drawn - TOLERANCE:
+            self.fail(key + ".l", f"length {l:g} um is below {model.l_drawn:g} um, the least that the kit's generator draws clean for {model.name}")
         return Resistor(role, model, l)
 
     def capacitor(self, key, role, entry, models):

@@ -123,6 +123,17 @@ def test_length_just_below_the_minimum(tmp_path, capsys):
     assert code == 1 and "length 0.149 um is below the kit minimum 0.15 um" in message
 
 
+def test_resistor_just_below_its_drawn_minimum(tmp_path):
+    path = with_value(tmp_path, "resistor", "follower", "l", "0.509")
+    with pytest.raises(SizesError, match="below 0.51 um, the least that the kit's generator draws clean"):
+        netlist.text("vga_stage1", path)
+
+
+def test_resistor_at_its_drawn_minimum_passes(tmp_path):
+    path = with_value(tmp_path, "resistor", "follower", "l", "0.51")
+    assert re.search(r"^XRFA FA GA VSS sky130_fd_pr__res_high_po_0p35 l=0.51$", netlist.text("vga_stage1", path), re.M)
+
+
 def test_resistor_just_below_the_minimum_length(tmp_path):
     path = with_value(tmp_path, "resistor", "follower", "l", "0.499")
     with pytest.raises(SizesError, match="below the kit minimum 0.5 um"):

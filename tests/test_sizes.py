@@ -27,7 +27,7 @@ def variant(tmp_path, old, new):
 
 
 def limit_cases(passes):
-    """Each kit limit of each model, either at the limit or 1 nm past it."""
+    """Each limit of each model, the kit's or the generator's drawn length where longer, at it or 1 nm past it."""
     nominal = {"mosfet": {"w": 2.0, "l": 1.0, "nf": 2}, "resistor": {"l": 2.0}, "capacitor": {"w": 5.0, "l": 5.0}}
     cases = []
     for model in MODELS.values():
@@ -35,6 +35,8 @@ def limit_cases(passes):
         for field in ("w", "l"):
             for bound, step in (("min", -0.001), ("max", 0.001)):
                 limit = getattr(model, f"{field}_{bound}")
+                if field == "l" and bound == "min" and model.l_drawn is not None:
+                    limit = model.l_drawn
                 if field not in sizes or limit is None:
                     continue
                 value = limit if passes else limit + step
@@ -245,7 +247,7 @@ def test_size_at_kit_limit(tmp_path, model, sizes):
 @pytest.mark.parametrize("model, sizes", limit_cases(passes=False))
 def test_size_just_past_kit_limit(tmp_path, model, sizes):
     path, schema = one_part(tmp_path, model, sizes)
-    with pytest.raises(SizesError, match="kit (minimum|maximum)"):
+    with pytest.raises(SizesError, match="kit (minimum|maximum)|the least that the kit.s generator draws clean"):
         read(path, schema)
 
 
