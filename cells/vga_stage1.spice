@@ -5,6 +5,8 @@ XMR2 I2 I2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=8 ad=0.58 as=0.725 pd=6.
 XMRB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XM1A OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM1B OUTP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMNA OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNB OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMTA SA I1 VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34
 XMTB SB I1 VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34
 XMB SA NBG SB VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
@@ -48,9 +50,9 @@ XRFB FB GB VSS sky130_fd_pr__res_high_po_0p35 l=0.6
 XRFR FR GR VSS sky130_fd_pr__res_high_po_0p35 l=5
 XRSA OUTN CMS VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRSB OUTP CMS VSS sky130_fd_pr__res_high_po_0p35 l=20
-XRZE NHD NZE VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRZE NHD NZE VSS sky130_fd_pr__res_high_po_0p35 l=8
 XCSA OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCSB OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCCD NSH VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCCD NSH VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCCE NZE VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends vga_stage1

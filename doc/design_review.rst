@@ -19,7 +19,7 @@ Architecture review
      - A gain that follows one generator current, (1+y)^2p, misses the dB-linear law by 6.6 to 14 dB over 48 dB of span.
      - blocks gain_linearity
      - The tail mirrors I1 and the load carries a·I2 − b·I1, so the stage gain follows a ratio of currents.
-     - For stage 1, the gain-law run of the stage description (21 values of y at every corner). The VGA's gain bench is not built yet.
+     - For stage 1, row ``stage1_gain_law`` (21 values of y at every corner). The VGA's gain bench is not built yet.
    * - 2
      - Stage 1 cannot pass 0.5 V peak differential at the code nearest 0 dB with a starved tail.
      - blocks hd3, output_swing
@@ -79,22 +79,22 @@ Architecture review
      - The stage gain span was counted with a linear law and a load that the chain cannot have.
      - blocks gain_max
      - The load current a·I2 − b·I1 falls about tenfold over the control range.
-     - Rows ``stage1_gain_low``, ``stage1_gain_high`` and ``stage1_bandwidth``, and the gain-law run.
+     - Rows ``stage1_gain_low``, ``stage1_gain_high``, ``stage1_bandwidth`` and ``stage1_gain_law``.
    * - 14
      - A bypass driven from I1 changes its conductance only twofold.
      - blocks gain_max, or gain_min and hd3
      - The bypass replica carries a mirror of the share current less a dead band, with its source on the midpoint of the degeneration.
-     - Rows ``stage1_gain_low``, ``stage1_gain_high`` and ``stage1_hd3_low`` with the bypass in place, and the gain-law run.
+     - Rows ``stage1_gain_low``, ``stage1_gain_high``, ``stage1_hd3_low``, ``stage1_hd3_near0`` and ``stage1_gain_law``, with the bypass in place.
    * - 15
      - HD3 shares add in amplitude, and PTAT tails shrink at ss_cold.
      - blocks hd3
      - A budget of -53 dBc for each variable stage, and tails that follow a voltage across ``res_high_po``.
-     - Rows ``stage1_hd3_low`` and ``stage1_hd3_code2``. In the benches I0 is an ideal voltage across a ``res_high_po`` resistor.
+     - Rows ``stage1_hd3_low``, ``stage1_hd3_code2`` and ``stage1_hd3_near0``. In the benches I0 is an ideal voltage across a ``res_high_po`` resistor.
    * - 16
      - The lowest code cannot sit within half a step of 0 dB.
      - blocks gain_min, or hd3 at ss_cold
      - Each stage holds its HD3 share at the codes that can be nearest 0 dB.
-     - Rows ``stage1_hd3_low`` (code 0) and ``stage1_hd3_code2`` (code 2). Code 1 is not run.
+     - Rows ``stage1_hd3_low`` (code 0), ``stage1_hd3_code2`` (code 2) and ``stage1_hd3_near0`` (the highest code at or below -3.0 dB at each corner). Code 1 is not run.
    * - 17
      - A CMFB that moves the follower current moves the peaking zero.
      - degrades bandwidth, group delay, CMFB stability
@@ -125,7 +125,7 @@ One reviewer, given the architecture, the faults above, the second review's case
    * - R1
      - At the lowest settings the load gates sit at 0.08 to 0.11 V, so the follower sinks are in triode and the followers carry 80 to 106 µA of a 150 to 167 µA target. HD3 suffers by 4 to 11 dB at tt and the cold corners.
      - blocks HD3
-     - Open. HD3 fails at tt and the cold corners, and the rows stay in the pending list. The load width, the follower share of the load current and the stage common mode are variables of the stage sizing search.
+     - Open. HD3 fails at the cold corners, and there the gain at the lowest setting misses its -5.0 dB row, since the loads act as weak diodes. Followers of ``nfet_01v8_lvt`` put the sinks in saturation on the schematic but brought 2.3 to 4.5 dB of peaking at the lowest settings (the stage description, Open rows). The load width, the follower model and share of the load current and the stage common mode are variables of the stage sizing search.
    * - R2
      - Peaking moves over the code, worst where the sinks leave triode before the bypass turns on, 3.3 dB at ff_cold.
      - blocks peaking
@@ -133,15 +133,15 @@ One reviewer, given the architecture, the faults above, the second review's case
    * - R3
      - The 20 µA common-mode step rings at about 250 MHz with 13 to 54% overshoot, through the shared ``VSRC`` node.
      - blocks the CMFB step row
-     - Mended by a resistor in series with the level loop's compensation capacitor (``RZE``), which adds a zero, and by larger compensation capacitors. After extraction the overshoot is 10.3 to 14.5%. Row ``stage1_cmfb_step``.
+     - Mended by a resistor in series with the level loop's compensation capacitor (``RZE``), which adds a zero, and by larger compensation capacitors. The neutralisers raised the overshoot after extraction to 23.0% at ss_cold, and a larger share-loop capacitor with a longer zero resistor brought it to 9.8 to 13.7%. Row ``stage1_cmfb_step``, whose figure is taken after half recovery, so the loops' margins are not shown.
    * - R4
      - At the highest setting at the cold corners the share amplifier's output reaches the bottom of its range, and the main load carries 26% more than the replica.
      - blocks gain_high at ff_cold
-     - Open. After extraction the gain at the highest setting is 17.69 dB at ff_cold. The share amplifier's output range is left to the stage sizing search. Row ``stage1_gain_high``.
+     - Open. After extraction the gain at the highest setting is 17.69 dB at ff_cold, which meets the revised 16.5 dB row. The share amplifier's output range is left to the stage sizing search. Row ``stage1_gain_high``.
    * - R5
      - Under mismatch the top-setting load current spreads by σ ≈ 50%, mostly from the small generator mirrors. Seven of 16 samples fall below 18.5 dB at tt.
      - degrades gain_high, defeats part of the change
-     - Open. Row ``stage1_gain_high_mismatch`` (10 samples at tt) holds it, and 4 of the 10 extracted samples miss it. The generator's mirrors need area, or the difference a·I2 − b·I1 must be formed where errors do not grow fivefold.
+     - Open. Row ``stage1_gain_high_mismatch`` (10 samples at tt, 16.5 dB) holds it. The extracted samples run from 17.75 to 25.47 dB and meet it, but the spread is unchanged, and the same seeds gave 16.40 dB in one sample on the layout before the compensation change. The generator's mirrors need area, or the difference a·I2 − b·I1 must be formed where errors do not grow fivefold.
    * - R6
      - At the lowest setting the share loop can act only one way, so after the step the output stays 41 to 65 mV high.
      - blocks the output CM row after a disturbance
@@ -182,3 +182,53 @@ Second review of the architecture
    * - 5
      - The trim DAC's standing 63.5 units per side upset the load current.
      - Not built yet. The trim DAC's pending row carries the rule that a fixed opposite current from the same trim bias cancels the standing current, and both enter the stage benches once the DAC's unit current is known.
+
+Revised split
+-------------
+
+Stage 1's output node carries about 100 fF of devices before wiring, so the first split's 18.5 dB at 600 MHz was out of reach. The split moved to a stage span of -5.0 to 16.5 dB at 480 MHz with a post amplifier of about +8 dB, and one reviewer worked cases through the revision (findings 18 to 24 of the architecture's review). The table gives what covers each in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 28 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - Split
+     - 18.5 dB at 600 MHz needs 5 GHz of gain-bandwidth at ss_hot, against about 3.6 GHz on the schematic.
+     - Stage rows at -5.0 dB and 16.5 dB at every corner, 480 MHz at the highest setting, and cross-coupled neutralisers that follow the input pair's gate-drain capacitance.
+     - Rows ``stage1_gain_low``, ``stage1_gain_high``, ``stage1_bandwidth`` and ``stage1_peaking``. The neutralisers' capacitance is compared with the pair's by two methods in the bench ``stage1_neutraliser``.
+   * - Law
+     - Two stages whose laws bend alike add their distances from a straight line, and stage 1's was 6.0 to 8.0 dB.
+     - Each stage holds its own law within 0.6 dB.
+     - Row ``stage1_gain_law``, from the gain-law bench at 21 settings of y at every corner.
+   * - 18
+     - The post amplifier misses -47 dBc at a 2.5 mA tail.
+     - A source-follower output stage, or the thesis's active inductive load.
+     - Not built yet (``vga_post``).
+   * - 19
+     - The post amplifier's input capacitance breaks stage 2's pole.
+     - An input-capacitance row of 60 fF per side at 300 MHz.
+     - Not built yet (``vga_post``, ``vga_stage2``).
+   * - 20
+     - The post amplifier's gain spreads by 2 dB over the corners, so a stage span counted from a resistor ratio is short.
+     - The post amplifier's window from its own five-corner run, and each stage from -5.0 to 16.5 dB at every corner.
+     - Rows ``stage1_gain_low`` and ``stage1_gain_high``. The post amplifier's window is not built yet.
+   * - 21
+     - With the stages unequal, the code nearest 0 dB lies beyond the codes that the stage's HD3 rows run.
+     - The stage's HD3 is held at the highest code whose stage gain is at most -3.0 dB at that corner.
+     - Row ``stage1_hd3_near0``. The bench scans all 64 codes at 1 MHz, because the gain need not rise with the code, and tests on a behavioural stand-in cover its choice of code.
+   * - 22
+     - A level loop with 35° of phase margin passed the step row, whose overshoot is taken after half recovery.
+     - Loop-gain rows for every common-mode loop, and a VCM step whose overshoot is taken over the whole response.
+     - Not covered yet. No loop-gain bench exists, and ``stage1_cmfb_step`` still takes its overshoot after half recovery.
+   * - 23
+     - A follower output stage has no headroom at a 0.8 V output common mode.
+     - An output common mode near 0.6 V, with the active inductive load measured beside it.
+     - Not built yet (``vga_post``).
+   * - 24
+     - The follower's level moves the post amplifier's gain stage out of its window over the corners.
+     - The gain stage's output level is held, and the output common mode carries its own row.
+     - Not built yet (``vga_post``).

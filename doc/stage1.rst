@@ -8,6 +8,8 @@ Circuit
 
 The input pair (``nfet_01v8_lvt``) carries the tail current I1 scaled up elevenfold, split between two tail sources, one at each source. A ``res_high_po`` resistor between the two sources degenerates the pair, and its midpoint is the pair's common-source node. An NMOS across the resistor bypasses it in triode. Its gate is driven from a diode-connected replica whose source sits on that midpoint and which carries a mirror of the share current less a dead-band current, so the bypass stays off at the lowest settings and turns on at the high ones.
 
+Two neutralisers cancel the Miller part of the input pair's gate-drain capacitance, as in "Design of a Variable Gain Amplifier for an Ultra Wideband Receiver" (Chapter II, section A.3). Each is an ``nfet_01v8_lvt`` of the pair's length, half its width and the same finger width, with its gate on one input and its drain and source on the output of the same phase (``MNA`` from ``INP`` to ``OUTP``). Its gate and its channel both sit at the stage common mode, so it is off, and its capacitance is the overlap on its two sides, which follows the pair's gate-drain overlap over the corners. Every stage carries its own neutralisers, so the stage that follows cancels the Miller part of the load that it presents.
+
 Each load is a ``pfet_01v8`` whose gate is driven from its drain through an NMOS follower and a ``res_high_po`` resistor. This is the active inductor of "Design of a Variable Gain Amplifier for an Ultra Wideband Receiver" (Chapter III, section A.3.a). The resistor sets the peaking zero. PMOS share sources beside the loads carry the rest of the input current.
 
 A generator forms the target load current a·I2 − b·I1 once, at a quarter of the load's current. The main loads are made to carry it by two loops.
@@ -55,7 +57,7 @@ The stage common mode is 1.2 V. The benches set I0 to about 20 µA with an ideal
 Sizes
 -----
 
-All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is written from it by ``tanvo netlist``. This is the first sizing, chosen from the runs below. The stage sizing search replaces it. The follower resistors are 0.6 µm long. At the kit's 0.5 µm minimum the generator draws a body under 0.35 µm, which breaks P+poly.1a, so the sizes reader refuses a ``res_high_po_0p35`` shorter than 0.51 µm.
+All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is written from it by ``tanvo netlist``. This is the first sizing with neutralisers and with the compensation changed for them (see Neutralisation). The stage sizing search replaces it. The follower resistors are 0.6 µm long. At the kit's 0.5 µm minimum the generator draws a body under 0.35 µm, which breaks P+poly.1a, so the sizes reader refuses a ``res_high_po_0p35`` shorter than 0.51 µm.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +70,10 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_stage1.spice`` is writte
      - ``nfet_01v8_lvt``
      - 16 / 0.25, 4
      - 139, 296 µA each
+   * - Neutralisers
+     - ``nfet_01v8_lvt``
+     - 8 / 0.25, 2
+     - off
    * - Tails
      - ``nfet_01v8``
      - 44 / 0.5, 44
@@ -146,36 +152,188 @@ The stage common mode was chosen between 1.2 V and 1.3 V from the HD3 and the ta
 Gain law
 --------
 
-The gain at 1 MHz was run against 21 values of y from -y_max to +y_max at every corner with ``tanvo law stage1``, on the schematic of the first sizing. The distance is from the least-squares straight line through the gain in dB against y.
+The row ``stage1_gain_law`` holds the largest distance of the gain at 1 MHz in dB from its least-squares straight line against y, over 21 settings from -y_max to +y_max. The bench ``stage1_law`` prints the gain at each setting and ``python3 -m tanvo.law`` fits the line after each run. ``tanvo law stage1`` gives the same figures on the schematic. Its figures after extraction are in the table below.
+
+The law is far from a straight line. The gain stays near its lowest value up to about y = -0.13, where the bypass turns on over two settings and the gain rises by 10 to 13 dB, and then climbs evenly. The bypass replica of this sizing is a long, narrow device, so a small current beyond the dead band drives the bypass far into conduction. One other sizing was run on the schematic with ``tanvo law stage1``, with a replica of 6 µm at 0.15 µm and a feed and a dead band three times as large. It gave a distance of 2.1 to 3.1 dB, but only 12.3 to 13.8 dB at the highest setting and 2.5 dB of peaking at ff_cold. The sizing search takes up the law.
+
+Neutralisation
+--------------
+
+The bench ``stage1_neutraliser`` measures a neutraliser's capacitance from its gate to its joined drain and source, and the gate-drain capacitance of one input device in saturation (its source 0.27 V below the stage common mode, as at the lowest setting). The neutraliser's figure is taken twice, from the imaginary part of the gate current at 100 MHz and from the gate current during a 0.1 V ramp of 1 ns, and a test holds the two within 10% of each other and the neutraliser within 20% of the pair. The figures are from ``tanvo sim stage1``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Span (dB)
-     - Largest distance from a straight line (dB)
+     - Neutraliser, ac (fF)
+     - Neutraliser, ramp (fF)
+     - Input device, gate to drain (fF)
    * - tt
-     - 23.61
-     - 6.87
+     - 4.22
+     - 4.17
+     - 4.08
    * - ss_cold
-     - 21.65
-     - 8.02
+     - 3.97
+     - 3.95
+     - 3.95
    * - ss_hot
-     - 24.83
-     - 6.32
+     - 4.39
+     - 4.25
+     - 3.96
    * - ff_cold
-     - 22.19
-     - 6.82
+     - 4.28
+     - 4.25
+     - 4.22
    * - ff_hot
-     - 24.52
-     - 5.96
+     - 4.90
+     - 4.71
+     - 4.22
 
-The law is far from a straight line. The gain stays near its lowest value up to about y = -0.13, where the bypass turns on over two settings and the gain rises by 10 to 13 dB, and then climbs evenly. The bypass replica of this sizing is a long, narrow device, so a small current beyond the dead band drives the bypass far into conduction. One other sizing was run the same way on the schematic, with a replica of 6 µm at 0.15 µm and a feed and a dead band three times as large. It gave a distance of 2.1 to 3.1 dB, but only 12.3 to 13.8 dB at the highest setting and 2.5 dB of peaking at ff_cold. The first sizing keeps the gain and peaking rows and leaves the law to the stage sizing search.
+A neutraliser of half the pair's width matches the pair within 16% at every corner, and more at the hot corners, where its gate-to-channel capacitance grows. The width was chosen from the ac bench on the schematic, run with the neutraliser width changed in a copy of the sizes file. The figures are the worst over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Neutraliser width (µm)
+     - Bandwidth at ss_hot (MHz)
+     - Largest peaking (dB)
+   * - 0.84
+     - 511
+     - 0.94 at ff_cold
+   * - 4
+     - 575
+     - 1.07 at ff_cold
+   * - 8
+     - 643
+     - 1.42 at ff_cold
+   * - 12
+     - 680
+     - 2.77 at ff_cold
+
+In the layout each neutraliser is one piece of two 4 µm fingers at an end of the input pair's common-centroid row (``MNA M1A M1B M1B M1A MNB``), inside its end dummies and its guard ring, so that its overlaps are drawn like the pair's.
+
+8 µm is the width at which the neutraliser equals the pair. On the schematic it brings 1.42 dB of peaking at ff_cold, but after extraction the stage peaks by 0.80 dB at most, and the bandwidth at ss_hot rises from 320 MHz to 397 MHz.
+
+The neutralisers also load each output with a few femtofarads for the common mode, which moved the common-mode loops. After extraction the overshoot of the step row rose from 14.5% to 23.0% at ss_cold, at the highest setting. The share loop's compensation capacitor and the level loop's zero resistor were changed, each build extracted and the step bench run at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share compensation (µm square)
+     - Level zero resistor (µm)
+     - Worst overshoot (%)
+   * - 20
+     - 6
+     - 23.0 at ss_cold
+   * - 22
+     - 6
+     - 20.7 at ss_cold
+   * - 25
+     - 6
+     - 17.3 at ss_cold
+   * - 28
+     - 6
+     - 16.5 at ff_hot
+   * - 30
+     - 6
+     - 17.1 at ss_hot
+   * - 28
+     - 4
+     - 21.9 at ss_hot
+   * - 28
+     - 8
+     - 13.7 at ff_hot
+
+The stage uses 28 µm and 8 µm. The step figure is taken after half recovery, and a level loop with 35° of phase margin has passed it before, so these figures do not show that either loop has margin. No loop-gain bench exists yet.
+
+HD3 near 0 dB
+-------------
+
+The lowest-setting gain moves by about 5 dB over the corners, so the code nearest 0 dB total gain is the lowest only at the corner with the most gain. The row ``stage1_hd3_near0`` takes HD3 at the highest of the 64 codes whose stage gain at 1 MHz is at most -3.0 dB at that corner. Code c is the setting y = -y_max + 2c·y_max/63. The hd3 bench runs an ac analysis at 1 MHz at every code, since the gain need not rise with the code, keeps the highest code that qualifies and runs the transient there. When no code qualifies it prints no figure, and the row fails. Tests run the same search on a behavioural stand-in. The figures are from the sign-off run of the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain at 1 MHz (dB)
+     - Output fundamental (V peak)
+     - HD3 (dBc)
+   * - tt
+     - 10
+     - -4.94
+     - 1.09
+     - -13.6
+   * - ss_cold
+     - 7
+     - -3.16
+     - 1.22
+     - -12.5
+   * - ss_hot
+     - 10
+     - -4.25
+     - 0.81
+     - -15.5
+   * - ff_cold
+     - 12
+     - -3.58
+     - 1.31
+     - -13.2
+   * - ff_hot
+     - 14
+     - -5.32
+     - 0.90
+     - -16.7
+
+At each corner the chosen code lies just below the bypass turn-on, and the 0.5 V peak input turns the bypass on. The output fundamental is 1.6 to 2.3 times the 0.5 V peak input, 4 to 10 dB above the small-signal gain. In a 2 µs transient at tt, code 10, on the extracted netlist before the neutralisers, the first period gave -45 dBc at 0.28 V and the stage settled into its higher-gain state from the eighth period on.
+
+The bench keeps its 20 ps step and ten periods. A 50 ps step and four periods were compared with them on the extracted netlist at tt and ss_cold, by overriding the bench's parameters ``hd3_step`` and ``hd3_periods``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - 20 ps, ten periods (dBc)
+     - 50 ps, four periods (dBc)
+     - Difference (dB)
+   * - tt
+     - lowest setting
+     - -56.12
+     - -56.14
+     - -0.02
+   * - tt
+     - code 2
+     - -53.36
+     - -53.98
+     - -0.62
+   * - tt
+     - near 0 dB
+     - -13.65
+     - -21.69
+     - -8.04
+   * - ss_cold
+     - lowest setting
+     - -35.69
+     - -35.99
+     - -0.30
+   * - ss_cold
+     - code 2
+     - -35.95
+     - -36.06
+     - -0.11
+   * - ss_cold
+     - near 0 dB
+     - -12.47
+     - -12.77
+     - -0.30
+
+At tt the shorter run misses by 0.62 dB at code 2 and by 8 dB at the near-0 dB code, where four periods end while the stage is still moving into its higher-gain state. It does not agree within 0.5 dB and is not used.
 
 Figures after extraction
 ------------------------
 
-The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of the first sizing, run at commit 2d51054 in a fresh clone. A figure that misses its limit is marked.
+The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of this sizing, run at commit RUNCOMMIT in a fresh clone. A figure that misses its limit is marked.
 
 .. list-table::
    :header-rows: 1
@@ -188,47 +346,61 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
      - ff_cold
      - ff_hot
    * - Gain, lowest setting (dB)
-     - at most -2.5
-     - -4.87
-     - -2.78
+     - at most -5.0
+     - -4.87 (missed)
+     - -2.78 (missed)
      - -7.63
-     - -2.81
+     - -2.81 (missed)
      - -7.17
    * - Gain, highest setting (dB)
-     - at least 18.5
+     - at least 16.5
      - 18.71
      - 19.35
-     - 17.90 (missed)
-     - 17.69 (missed)
-     - 16.79 (missed)
+     - 17.90
+     - 17.69
+     - 16.79
    * - Bandwidth, highest setting (MHz)
-     - at least 600
-     - 412 (missed)
-     - 404 (missed)
-     - 320 (missed)
-     - 642
-     - 463 (missed)
+     - at least 480
+     - 559
+     - 553
+     - 397 (missed)
+     - 862
+     - 576
    * - Peaking (dB)
      - at most 1
-     - 0.02
-     - 0.21
-     - 0.78
-     - 0.37
-     - 0.13
+     - 0.23
+     - 0.33
+     - 0.20
+     - 0.80
+     - 0.06
    * - HD3, lowest setting (dBc)
      - at most -53
-     - -55.2
-     - -35.8 (missed)
-     - -80.6
-     - -41.4 (missed)
-     - -67.3
+     - -56.1
+     - -35.7 (missed)
+     - -86.2
+     - -40.4 (missed)
+     - -70.2
    * - HD3, code 2 (dBc)
      - at most -53
-     - -50.2 (missed)
-     - -35.7 (missed)
-     - -79.7
-     - -39.3 (missed)
-     - -65.0
+     - -53.4
+     - -36.0 (missed)
+     - -81.4
+     - -39.7 (missed)
+     - -67.9
+   * - HD3, near 0 dB (dBc)
+     - at most -53
+     - -13.6 (missed)
+     - -12.5 (missed)
+     - -15.5 (missed)
+     - -13.2 (missed)
+     - -16.7 (missed)
+   * - Gain law, distance from a straight line (dB)
+     - at most 0.6
+     - 6.86 (missed)
+     - 7.57 (missed)
+     - 6.61 (missed)
+     - 6.80 (missed)
+     - 6.22 (missed)
    * - Output CM error (mV)
      - at most 50
      - 3.8
@@ -245,11 +417,11 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
      - 0.741
    * - CMFB step overshoot (%)
      - at most 15
-     - 10.7
-     - 14.5
-     - 13.8
-     - 10.3
-     - 12.6
+     - 9.8
+     - 12.3
+     - 13.0
+     - 9.9
+     - 13.7
    * - Output CM after the step (mV)
      - at most 50
      - 3.9
@@ -258,14 +430,13 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
      - 3.0
      - 6.9
 
-Under mismatch, the gain at the highest setting at tt ran from 17.20 to 24.99 dB over the 10 samples, and 4 of them missed 18.5 dB (row ``stage1_gain_high_mismatch``). The layout is 76.5 µm by 140.8 µm, 10,688 µm² as the sign-off measures it.
-
-The extracted stage is slower than its schematic. At tt the schematic reaches 581 MHz at the highest setting and the extracted layout 412 MHz. The extracted netlist adds about 24 fF of wiring capacitance to each output, and its junctions follow the drawn fingers and dummies instead of the schematic's estimate.
+The span of the law over the 21 settings is 21.1 to 25.5 dB. Under mismatch, the gain at the highest setting at tt ran from 17.75 to 25.47 dB over the 10 samples, which meets ``stage1_gain_high_mismatch``. The same seeds gave 16.40 dB in one sample on the layout before the compensation change, since the kit's mismatch draw follows the order of the devices in the extracted netlist, so the row is met by this draw and not by a smaller spread. The layout is 77.3 µm by 142.8 µm, 10,958 µm² as the sign-off measures it.
 
 Open rows
 ---------
 
-Each missed row stands in the pending list with its best figure. The misses point at the stage sizing search rather than at the circuit's form, with two exceptions that the search must settle.
+Each missed row stands in the pending list with its best figure. They point at the stage sizing search.
 
-- Bandwidth and gain at the highest setting. The gain-bandwidth product at ss_hot is about 2.5 GHz against the 5 GHz that 18.5 dB and 600 MHz need. An estimate from the device sizes puts the next stage's Miller capacitance, about 40 fF, as the largest part of each output's load. The architecture gives the search cross-coupled neutralisation to cancel it.
-- HD3 at the cold corners. The follower sinks leave saturation at the lowest settings. A run on the extracted layout with the followers at three quarters of the load current reached -57 to -69 dBc at tt, ss_cold and the hot corners, and -50 dBc at ff_cold, but brought 1.2 to 2.1 dB of peaking at four corners.
+- Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 2.2 dB above its row. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as in this sizing, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
+- Bandwidth at the highest setting. The gain-bandwidth product after extraction at ss_hot is about 3.1 GHz (17.9 dB at 397 MHz). 480 MHz needs 3.8 GHz at that gain, or 3.2 GHz if the gain at ss_hot were brought down to the row's 16.5 dB, which ff_hot's 16.79 dB does not allow without a change in the corner spread. The extracted stage is slower than its schematic (643 MHz there), through the wiring on each output and the junctions of the drawn fingers and dummies.
+- HD3 near 0 dB and the gain law. Both follow from the bypass, which turns on over two settings of y and, near its turn-on, under a large input. The dead band, the replica and the bypass size are variables of the search.

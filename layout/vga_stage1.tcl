@@ -10,7 +10,7 @@ layout::run vga_stage1 cells/vga_stage1.spice build/gds/vga_stage1.gds {
     # A half and the load drains of the B half leave without crossing their
     # device.  The tails are current sources, whose contacts can do with less
     # metal1.
-    layout::group input {dummy M1A M1B M1B M1A dummy} -flip M1A
+    layout::group input {dummy MNA M1A M1B M1B M1A MNB dummy} -flip M1A
     layout::group tail_a {dummy MTA dummy} -lines 2 -coverage 25 -mirror
     layout::group tail_b {dummy MTB dummy} -lines 2 -coverage 25 -mirror
     layout::group bypass {MB MBR} -mirror

@@ -1,16 +1,16 @@
 """The cells' benches, run on their schematic netlists outside the sign-off."""
 
-import math
 from pathlib import Path
 
 from tanvo import Error, fourier, kit, spice
+from tanvo.law import points as law_points
 
 LIMITS = Path("signoff/vga.limits.toml")
 
 BENCHES = {
     "stage1": {
         "cells": ["cells/vga_stage1.spice"],
-        "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp"],
+        "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp", "benches/stage1_neutraliser.sp"],
         "law": "benches/stage1_law.sp",
     },
 }
@@ -69,34 +69,12 @@ def simulate(name, corner_names, folder, workers=None, overrides=None, only=None
 
 
 def law(name, corner_names, folder, workers=None):
-    """{corner: [(y, gain in dB)]} from the gain-law bench, which prints y_NN and gain_NN."""
+    """{corner: [(y, gain in dB)]} from the gain-law bench."""
     entry = block(name)
     body = spice.bench_body(entry["law"], entry["cells"])
     chosen = corners(corner_names)
     jobs = [spice.Job(body, Path(folder) / corner.name / "law", corner) for corner in chosen]
-    found = {}
-    for corner, values in zip(chosen, spice.run_many(jobs, workers)):
-        indices = sorted(key[5:] for key in values if key.startswith("gain_"))
-        if len(indices) < 3 or indices != [f"{index:02d}" for index in range(len(indices))]:
-            raise BenchError(f"the gain-law run at {corner.name} printed {len(indices)} gains, not a full sweep")
-        missing = [index for index in indices if f"y_{index}" not in values]
-        if missing:
-            raise BenchError(f"the gain-law run at {corner.name} printed no y_{missing[0]}")
-        found[corner.name] = [(values[f"y_{index}"], values[f"gain_{index}"]) for index in indices]
-    return found
-
-
-def straight_line_error(ys, gains):
-    """Span in dB and the largest distance from the least-squares line through gain against y."""
-    count = len(ys)
-    if count < 3 or count != len(gains):
-        raise BenchError("a straight-line fit needs three or more points of y and gain")
-    if not all(map(math.isfinite, [*ys, *gains])):
-        raise BenchError("a point of the sweep is not a finite number")
-    mean_y, mean_gain = sum(ys) / count, sum(gains) / count
-    spread = sum((y - mean_y) ** 2 for y in ys)
-    if spread == 0:
-        raise BenchError("a straight-line fit needs more than one value of y")
-    slope = sum((y - mean_y) * (gain - mean_gain) for y, gain in zip(ys, gains)) / spread
-    worst = max(abs(gain - (mean_gain + slope * (y - mean_y))) for y, gain in zip(ys, gains))
-    return max(gains) - min(gains), worst
+    return {
+        corner.name: law_points(values, f"the gain-law run at {corner.name}")
+        for corner, values in zip(chosen, spice.run_many(jobs, workers))
+    }

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tanvo import Error, __version__, bench, netlist, sizes
+from tanvo import Error, __version__, bench, law, netlist, sizes
 
 USAGE = 2
 FAILURE = 1
@@ -93,7 +93,7 @@ def run_law(arguments):
     found = bench.law(arguments.block, arguments.corner, arguments.folder, arguments.workers)
     print("corner    span (dB)   largest distance from a straight line (dB)")
     for corner, points in found.items():
-        span, error = bench.straight_line_error([y for y, _ in points], [gain for _, gain in points])
+        span, error = law.straight_line_error([y for y, _ in points], [gain for _, gain in points])
         print(f"{corner:9} {span:9.2f}   {error:.2f}")
     print()
     print("y        " + " ".join(f"{corner:>8}" for corner in found))

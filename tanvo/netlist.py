@@ -15,6 +15,7 @@ SCHEMA = {
     "stage1": {
         "device": {
             "input": NMOS_LVT,
+            "neutraliser": NMOS_LVT,
             "tail": NMOS,
             "tail_reference": NMOS,
             "bypass": NMOS,
@@ -71,6 +72,8 @@ STAGE1 = {
         ("MRB", "bias_reference", "IB IB VSS VSS"),
         ("M1A", "input", "OUTN INP SA VSS"),
         ("M1B", "input", "OUTP INN SB VSS"),
+        ("MNA", "neutraliser", "OUTP INP OUTP VSS"),
+        ("MNB", "neutraliser", "OUTN INN OUTN VSS"),
         ("MTA", "tail", "SA I1 VSS VSS"),
         ("MTB", "tail", "SB I1 VSS VSS"),
         ("MB", "bypass", "SA NBG SB VSS"),
