@@ -1,12 +1,10 @@
 """Third-harmonic figures from the tables that ngspice's fourier command prints."""
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
-from tanvo import Error
+from tanvo import Error, post
 
 HEADER = re.compile(r"^Fourier analysis for (\S+?):\s*$")
 ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -72,29 +70,7 @@ def figures(text):
 
 
 def main(argv=None):
-    # as a bench's post step it reads the log of the run in $SIGNOFF_DIR
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m tanvo.fourier [LOG]", file=sys.stderr)
-        return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("tanvo.fourier: give a log, or run it where SIGNOFF_DIR is set", file=sys.stderr)
-        return 2
-    try:
-        found = figures(path.read_text(errors="replace"))
-    except OSError as error:
-        print(f"tanvo.fourier: cannot read {path}: {error.strerror}", file=sys.stderr)
-        return 1
-    except FourierError as error:
-        print(f"tanvo.fourier: {path}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("tanvo.fourier", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """The gain law: gain in dB against the control input y, and its distance from a straight line."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from tanvo import Error, spice
+from tanvo import Error, post, spice
 
 
 class LawError(Error):
@@ -51,29 +49,7 @@ def figures(text):
 
 
 def main(argv=None):
-    # as a bench's post step it reads the log of the run in $SIGNOFF_DIR
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m tanvo.law [LOG]", file=sys.stderr)
-        return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("tanvo.law: give a log, or run it where SIGNOFF_DIR is set", file=sys.stderr)
-        return 2
-    try:
-        found = figures(path.read_text(errors="replace"))
-    except OSError as error:
-        print(f"tanvo.law: cannot read {path}: {error.strerror}", file=sys.stderr)
-        return 1
-    except Error as error:
-        print(f"tanvo.law: {path}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("tanvo.law", figures, argv)
 
 
 if __name__ == "__main__":
