@@ -189,7 +189,7 @@ The bench ``stage1_neutraliser`` measures a neutraliser's capacitance from its g
      - 4.71
      - 4.22
 
-A neutraliser of half the pair's width matches the pair within 16% at every corner, and more at the hot corners, where its gate-to-channel capacitance grows. The width was chosen from the ac bench on the schematic, run with the neutraliser width changed in a copy of the sizes file. The figures are the worst over the five corners.
+A neutraliser of half the pair's width matches the pair within 1% at ss_cold and exceeds it by up to 16% at ff_hot, where its gate-to-channel capacitance grows with temperature. The width was chosen from the ac bench on the schematic, run with the neutraliser width changed in a copy of the sizes file. The figures are the worst over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +333,7 @@ At tt the shorter run misses by 0.62 dB at code 2 and by 8 dB at the near-0 dB c
 Figures after extraction
 ------------------------
 
-The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of this sizing, run at commit RUNCOMMIT in a fresh clone. A figure that misses its limit is marked.
+The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of this sizing, run at commit 5f46ba7 in a fresh clone. A figure that misses its limit is marked.
 
 .. list-table::
    :header-rows: 1

@@ -54,4 +54,4 @@ The second runs the tests:
 
 ## Sign-off time on two cores
 
-At commit 2d51054, in a fresh clone, `taskset -c 0,1 signoff run signoff/vga.toml` took 10 min 42 s, of which the benches on the extracted netlist (five corners and ten mismatch samples) took 639 s. The whole of `.ci/run` pinned the same way took 11 min 22 s.
+At commit 5f46ba7, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 15 min 48 s, of which the benches on the extracted netlist (five corners and ten mismatch samples) took 932 s. Most of that is the hd3 bench, whose three transients of ten periods at a 20 ps step run one after another at each corner.
