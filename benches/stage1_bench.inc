@@ -1,23 +1,5 @@
 * stage 1 between ideal bias sources, loaded by a second stage
-.param vcm=1.2 ymax=0.19 y=0 i0v=0.22 ib0=10u
-.csparam ymax={ymax}
-vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
-vcm vcm 0 {vcm}
-
-* I0 follows the resistor corner, as the bias block's reference does
-vref nref 0 {i0v}
-xrref nref nrs 0 sky130_fd_pr__res_high_po_0p35 l=10
-vrs nrs 0 0
-bi1 vddb i1 i=i(vrs)*(1+y)*(1+y)
-bi2 vddb i2 i=i(vrs)*(1-y)*(1-y)
-bi1l vddb i1l i=i(vrs)*(1+y)*(1+y)
-bi2l vddb i2l i=i(vrs)*(1-y)*(1-y)
-
-* amplifier bias, proportional to absolute temperature as the PTAT core's
-bib vddb ib i={ib0}*(temper+273.15)/300.15
-bibl vddb ibl i={ib0}*(temper+273.15)/300.15
+.include stage1_sources.inc
 
 xdut vdd 0 inp inn outp outn i1 i2 ib vcm vga_stage1
 xload vddl 0 outp outn loutp loutn i1l i2l ibl vcm vga_stage1
