@@ -26,14 +26,16 @@ layout::run vga_stage1 cells/vga_stage1.spice build/gds/vga_stage1.gds {
     layout::group sense_cap_b {CSB}
 
     # replica and the load-law generator
-    layout::group replica {MFR MSR MTR MLR}
+    layout::group replica {MFR MSR MLR MRT MDB}
+    layout::group replica_target {MTR MRR} -lines 2
     layout::group replica_resistor {RFR} -segment 5
-    layout::group mirrors {MR1 MC MDB MR2 MLA}
-    layout::group law {MCD MLB MLD MLT MBF}
+    layout::group mirrors {MR1 MC MR2 MLA} -lines 2
+    layout::group law {MCD MLB MTF} -lines 2
+    layout::group law_turn {MLD MLT MLC} -lines 2
 
     # level amplifiers and their compensation
     layout::group amplifier {MRB MDT MET MD1 MD2 ME1 ME2}
-    layout::group amplifier_load {MDL1 MDL2 MEL1 MEL2 MHD}
+    layout::group amplifier_load {MDL1 MDL2 MEL1 MEL2 MHD MBF}
     layout::group zero {RZE} -segment 8
     layout::group compensation {CCD CCE}
 
@@ -50,19 +52,21 @@ layout::run vga_stage1 cells/vga_stage1.spice build/gds/vga_stage1.gds {
     layout::guard_ring sense_a
     layout::guard_ring sense_b
     layout::guard_ring replica
+    layout::guard_ring replica_target
     layout::guard_ring replica_resistor
     layout::guard_ring mirrors
     layout::guard_ring law
+    layout::guard_ring law_turn
     layout::guard_ring amplifier
     layout::guard_ring amplifier_load
     layout::guard_ring zero
 
     # the A half above the middle row and the B half below it, mirrored
     layout::row down {compensation}
-    layout::row down {law zero}
+    layout::row down {law law_turn zero}
     layout::row down {tail_a share_a follower_a sense_a sense_cap_a} -back {VDD VSS I1 NSH NTD}
     layout::row up {bypass degeneration input loads} -back {INN OUTP GB SB VSRC OR GR}
     layout::row up {tail_b share_b follower_b sense_b sense_cap_b} -back {VDD VSS I1 NSH NTD}
-    layout::row up {replica replica_resistor amplifier amplifier_load}
+    layout::row up {replica replica_target replica_resistor amplifier amplifier_load}
     layout::row up {mirrors}
 }
