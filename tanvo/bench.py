@@ -1,5 +1,6 @@
 """The cells' benches, run on their schematic netlists outside the sign-off."""
 
+import statistics
 from pathlib import Path
 
 from tanvo import Error, fourier, kit, spice
@@ -10,7 +11,7 @@ LIMITS = Path("signoff/vga.limits.toml")
 BENCHES = {
     "stage1": {
         "cells": ["cells/vga_stage1.spice"],
-        "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp", "benches/stage1_neutraliser.sp"],
+        "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp", "benches/stage1_neutraliser.sp", "benches/stage1_load.sp"],
         "law": "benches/stage1_law.sp",
     },
 }
@@ -51,21 +52,49 @@ def parameters(pairs):
     return "".join(line + "\n" for line in lines)
 
 
-def simulate(name, corner_names, folder, workers=None, overrides=None, only=None):
-    """{(bench, corner): figures} for the benches of a block, or those named in only, at the given corners."""
+def simulate(name, corner_names, folder, workers=None, overrides=None, only=None, samples=None):
+    """{(bench, corner): figures} for the benches of a block, or those named in only, at the given corners.
+
+    With samples, each bench runs that many times under the kit's mismatch
+    models, with seeds 1 to samples, and the value is a list of figures.
+    """
     entry = block(name)
     extra = parameters(overrides)
     decks = [deck for deck in entry["benches"] if only is None or Path(deck).stem in only]
     if only is not None and len(decks) != len(set(only)):
         raise BenchError(f"{name} has no bench {sorted(set(only) - {Path(deck).stem for deck in decks})[0]}")
+    seeds = [None] if samples is None else list(range(1, samples + 1))
     jobs, keys = [], []
     for corner in corners(corner_names):
         for deck in decks:
             bench = Path(deck).stem
             body = spice.bench_body(deck, entry["cells"]) + extra
-            jobs.append(spice.Job(body, Path(folder) / corner.name / bench, corner, post=post_for(deck)))
-            keys.append((bench, corner.name))
-    return dict(zip(keys, spice.run_many(jobs, workers)))
+            for seed in seeds:
+                run = bench if seed is None else f"{bench}_seed{seed}"
+                jobs.append(spice.Job(body, Path(folder) / corner.name / run, corner, seed=seed, post=post_for(deck)))
+                keys.append((bench, corner.name))
+    results = {}
+    for key, found in zip(keys, spice.run_many(jobs, workers)):
+        results.setdefault(key, []).append(found)
+    if samples is None:
+        return {key: runs[0] for key, runs in results.items()}
+    return results
+
+
+def spread(runs):
+    """{figure: (mean, sigma, least, greatest)} over mismatch runs, each of which must print every figure."""
+    if len(runs) < 2:
+        raise BenchError(f"a spread needs two runs or more, not {len(runs)}")
+    names = set(runs[0])
+    for index, found in enumerate(runs[1:], start=2):
+        if set(found) != names:
+            missing = sorted(names ^ set(found))[0]
+            raise BenchError(f"run {index} and run 1 differ in figure {missing}")
+    return {
+        name: (statistics.mean(values), statistics.stdev(values), min(values), max(values))
+        for name in sorted(names)
+        for values in [[found[name] for found in runs]]
+    }
 
 
 def law(name, corner_names, folder, workers=None):

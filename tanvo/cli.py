@@ -64,15 +64,29 @@ def add_netlist(parser):
 
 
 def run_benches(arguments):
-    results = bench.simulate(arguments.block, arguments.corner, arguments.folder, arguments.workers, arguments.param)
+    results = bench.simulate(arguments.block, arguments.corner, arguments.folder, arguments.workers, arguments.param,
+                             arguments.bench, arguments.samples)
     for (name, corner), found in results.items():
-        print(f"{corner} {name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in sorted(found.items())))
+        if arguments.samples is None:
+            print(f"{corner} {name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in sorted(found.items())))
+            continue
+        print(f"{corner} {name}, {arguments.samples} mismatch samples:")
+        print("  figure                 mean      sigma   sigma/mean      least   greatest")
+        for key, (mean, sigma, least, greatest) in bench.spread(found).items():
+            relative = f"{100 * sigma / abs(mean):9.1f}%" if mean else "        -"
+            print(f"  {key:16} {mean:10.4g} {sigma:10.4g}  {relative}  {least:10.4g} {greatest:10.4g}")
     return 0
 
 
 def count(text):
     if not text.isdigit() or int(text) < 1:
         raise argparse.ArgumentTypeError(f"{text!r} is not a count of 1 or more")
+    return int(text)
+
+
+def samples_count(text):
+    if not text.isdigit() or int(text) < 2:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of 2 or more")
     return int(text)
 
 
@@ -86,6 +100,8 @@ def add_runs(parser, what, folder):
 def add_sim(parser):
     add_runs(parser, "benches run", "build/sim")
     parser.add_argument("--param", action="append", metavar="NAME=VALUE", help="override a bench parameter, such as vcm=1.3 (repeat it)")
+    parser.add_argument("--bench", action="append", help="run only this bench, such as stage1_load (repeat it); default: every bench")
+    parser.add_argument("--samples", type=samples_count, default=None, help="mismatch samples with seeds 1 to N, printed as their spread")
     parser.set_defaults(handler=run_benches)
 
 

@@ -43,3 +43,38 @@ def test_garbled_parameter_override_fails():
 def test_unknown_bench_fails(tmp_path):
     with pytest.raises(BenchError, match="no bench stage1_noise"):
         bench.simulate("stage1", ["tt"], tmp_path, only=["stage1_noise"])
+
+
+def test_spread_of_known_runs():
+    found = bench.spread([{"load_ua": 10.0}, {"load_ua": 14.0}, {"load_ua": 12.0}])
+    assert found["load_ua"] == pytest.approx((12.0, 2.0, 10.0, 14.0))
+
+
+@pytest.mark.parametrize("values", [[3.0, -1.0], [-1.0, 3.0]])
+def test_spread_least_and_greatest_in_either_order(values):
+    _, _, least, greatest = bench.spread([{"gain_high_db": value} for value in values])["gain_high_db"]
+    assert (least, greatest) == (-1.0, 3.0)
+
+
+def test_spread_needs_two_runs():
+    with pytest.raises(BenchError, match="two runs or more"):
+        bench.spread([{"load_ua": 1.0}])
+
+
+@pytest.mark.parametrize("second", [{}, {"load_ua": 1.0, "replica_ua": 2.0}])
+def test_spread_rejects_a_run_with_other_figures(second):
+    with pytest.raises(BenchError, match="differ in figure"):
+        bench.spread([{"load_ua": 1.0}, second])
+
+
+def test_samples_run_with_seeds_one_to_n(monkeypatch, tmp_path):
+    seen = []
+
+    def run_many(jobs, workers):
+        seen.extend(job.seed for job in jobs)
+        return [{"load_ua": float(job.seed)} for job in jobs]
+
+    monkeypatch.setattr(bench.spice, "run_many", run_many)
+    found = bench.simulate("stage1", ["tt"], tmp_path, only=["stage1_load"], samples=3)
+    assert seen == [1, 2, 3]
+    assert found == {("stage1_load", "tt"): [{"load_ua": 1.0}, {"load_ua": 2.0}, {"load_ua": 3.0}]}

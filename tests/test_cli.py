@@ -91,3 +91,8 @@ def test_workers_must_be_a_count():
 def test_unknown_block_fails(capsys):
     assert cli.main(["sim", "stage9"]) == 1
     assert "no benches for stage9" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("count", ["1", "0", "ten"])
+def test_sim_refuses_a_sample_count_below_two(count):
+    assert usage_status(["sim", "stage1", "--samples", count]) == 2
