@@ -6,15 +6,15 @@ Variable-gain stage 1
 Circuit
 -------
 
-The input pair (``nfet_01v8_lvt``) carries the tail current I1 scaled up elevenfold, split between two tail sources, one at each source. A ``res_high_po`` resistor between the two sources degenerates the pair, and its midpoint is the pair's common-source node. An NMOS across the resistor bypasses it in triode. Its gate is driven from a diode-connected replica whose source sits on that midpoint and which carries a mirror of the share current less a dead-band current, so the bypass stays off at the lowest settings and turns on at the high ones.
+The input pair (``nfet_01v8_lvt``) carries the tail current I1 scaled up elevenfold, split between two tail sources, one at each source. The tails mirror a short diode of their own length, fed with a quarter of I1 from the generator's copy of I1, so that the diode that takes I1 can be long (see Mismatch). A ``res_high_po`` resistor between the two sources degenerates the pair, and its midpoint is the pair's common-source node. An NMOS across the resistor bypasses it in triode. Its gate is driven from a diode-connected replica whose source sits on that midpoint and which carries a mirror of the share current less a dead-band current, so the bypass stays off at the lowest settings and turns on at the high ones.
 
 Two neutralisers cancel the Miller part of the input pair's gate-drain capacitance, as in "Design of a Variable Gain Amplifier for an Ultra Wideband Receiver" (Chapter II, section A.3). Each is an ``nfet_01v8_lvt`` of the pair's length, half its width and the same finger width, with its gate on one input and its drain and source on the output of the same phase (``MNA`` from ``INP`` to ``OUTP``). Its gate and its channel both sit at the stage common mode, so it is off, and its capacitance is the overlap on its two sides, which follows the pair's gate-drain overlap over the corners. Every stage carries its own neutralisers, so the stage that follows cancels the Miller part of the load that it presents.
 
 Each load is a ``pfet_01v8`` whose gate is driven from its drain through an NMOS follower and a ``res_high_po`` resistor. This is the active inductor of "Design of a Variable Gain Amplifier for an Ultra Wideband Receiver" (Chapter III, section A.3.a). The resistor sets the peaking zero. PMOS share sources beside the loads carry the rest of the input current.
 
-A generator forms the target load current a·I2 − b·I1 once, at a quarter of the load's current. The main loads are made to carry it by two loops.
+A generator forms the target load current a·I2 − b·I1 once, at a quarter of the load's current, from long mirrors of I1 and I2. A second mirror doubles it into a half-scale replica half circuit. The main loads are made to carry the target by two loops.
 
-- The share loop compares the main output common mode, taken from ``res_high_po`` sense resistors with ``cap_mim_m3_1`` capacitors across them, with the output of a quarter-scale replica half circuit whose load carries the generator's current. Its amplifier drives the share sources. When the two outputs agree, the main loads carry what the replica's load carries.
+- The share loop compares the main output common mode, taken from ``res_high_po`` sense resistors with ``cap_mim_m3_1`` capacitors across them, with the output of the replica, whose load carries twice the generator's current. Its amplifier drives the share sources. When the two outputs agree, each main load carries twice what the replica's load carries.
 - The level loop compares the main output common mode with ``VCM`` and drives a PMOS header that feeds the loads' sources and their well (node ``VSRC``). A resistor in series with its compensation capacitor gives the loop a zero.
 
 The follower sinks mirror the generator's output too, so each follower carries the load's target current. The ratio of follower gm to load gm, which sets the peaking, then holds over the control range. The reasons for these loops in place of the architecture's correction current through the follower resistor are in the design review.
@@ -245,6 +245,95 @@ The neutralisers also load each output with a few femtofarads for the common mod
      - 13.7 at ff_hot
 
 The stage uses 28 µm and 8 µm. The step figure is taken after half recovery, and a level loop with 35° of phase margin has passed it before, so these figures do not show that either loop has margin. No loop-gain bench exists yet.
+
+Mismatch
+--------
+
+At the highest setting the target load current is a small difference of two larger currents, a·I2 = 21.4 µA and b·I1 = 17.2 µA at tt for a target of 4.2 µA, so an error in either term grows about fivefold in the difference. In the first sizing the generator's mirrors were 0.5 to 3.25 µm² at L = 0.5 µm and the load current spread by σ = 48%.
+
+Each mirror's current error is σ(ΔI/I) = (gm/ID)·σ(ΔVT), with σ(ΔVT) = A·(1/(W1·L1) + 1/(W2·L2))^½. The kit's mismatch models draw the threshold of each device with a deviation of A/(W·L)^½, where A is 3.356 mV·µm for ``nfet_01v8`` and 5.856 mV·µm for ``pfet_01v8`` (the parameters ``vth0_slope`` of the kit's invariant parameter set, used by every bin of the sizes here). The generator's mirrors are now long, so that they run in strong inversion at a low gm/ID and have area. I1 enters a diode of 8/2 µm, which the tails' 0.5 µm length could not share, so the tails mirror a diode of their own that the generator's copy of I1 feeds. The table gives the three mirrors whose errors grow in the difference, with gm/ID from an operating point at the highest setting at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - Areas (µm²), first sizing
+     - gm/ID (1/V)
+     - σ(ΔI/I), first sizing
+     - Areas (µm²), now
+     - gm/ID (1/V)
+     - σ(ΔI/I), now
+   * - ``MR2`` to ``MLA``, a·I2
+     - 2, 3.25
+     - 13.8
+     - 4.2%
+     - 16, 26
+     - 10.9
+     - 1.2%
+   * - ``MR1`` to ``MC``, I1
+     - 2, 0.5
+     - 10.5
+     - 5.6%
+     - 16, 8
+     - 7.8
+     - 1.1%
+   * - ``MCD`` to ``MLB``, b·I1
+     - 1, 2.5
+     - 8.2
+     - 5.7%
+     - 32, 40
+     - 4.2
+     - 0.6%
+
+Taken in quadrature with the weights of their terms, these give σ = 40% for the generator's output in the first sizing and 7.9% now. The mismatch run below gives 49.5% and 7.1%. The rest of the spread is in the replica, which sets the main loads to twice its own current through the share loop. The replica load and follower were doubled to half scale, and the generator's output now reaches the replica through long mirrors of its own (``MLC``, ``MRR``, ``MTR``) instead of the short return that also feeds the follower sinks. A larger share amplifier (4/1 µm input pair, 2/1 µm loads) took the spread from 10.4% to 9.8% only and slows the loop, so it was not kept.
+
+The figures come from ``tanvo sim stage1 --bench stage1_load --corner tt --samples 30`` on the schematic, with seeds 1 to 30, at commit 4de3575 for the first sizing and with the sizes of this document. The load current is the mean of the two main loads at y = +y_max.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at y = +y_max, tt
+     - First sizing, mean
+     - σ
+     - Now, mean
+     - σ
+   * - Load current (µA)
+     - 17.27
+     - 8.32 (48.1%)
+     - 16.90
+     - 1.77 (10.4%)
+   * - Generator output a·I2 − b·I1 (µA)
+     - 4.07
+     - 2.02 (49.5%)
+     - 4.21
+     - 0.30 (7.1%)
+   * - Gain at 1 MHz (dB)
+     - 19.02
+     - 1.58
+     - 18.80
+     - 0.37
+
+The gain at the highest setting ran from 16.32 to 23.20 dB over the 30 samples in the first sizing and runs from 18.20 to 19.72 dB now. The mend costs supply current: the longer mirrors carry I1/2 instead of I1/4, the tails' diode takes I1/4 and the replica and its return take twice as much. The stage draws 0.718 mA at tt on the schematic, 41 µA more than before.
+
+At the lowest setting the bypass must stay off. Its replica is fed by a 1/15 copy of the share current and loaded by a dead-band current of 0.21·I1, so the bypass turns on once the share current passes about 3.2·I1. In the first sizing both devices were near the kit's smallest. Both now have twice the width at the same ratio, so the turn-on point is unchanged and their own spread is smaller. The bench ``stage1_load`` also prints the bypass replica's gate less the degeneration midpoint at y = -y_max. From ``tanvo sim stage1 --bench stage1_load --corner ss_cold --samples 10``, at commit 4de3575 and with the sizes of this document:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at y = -y_max, ss_cold, 10 samples
+     - First sizing
+     - Now
+   * - Bypass drive, greatest (mV)
+     - +751
+     - -343
+   * - Gain at 1 MHz (dB)
+     - -3.33 to +2.06
+     - -3.19 to -1.59
+   * - Share current, greatest (µA)
+     - 22.3
+     - 23.8
+
+In the first sizing one sample turned the bypass on. Now every sample keeps it off by more than 0.3 V. The gain at the lowest setting still misses -5.0 dB at ss_cold in every sample, as it does without mismatch, because the follower sinks sit in triode there (review finding R1). The row ``stage1_gain_low_mismatch`` holds the ten samples after extraction.
 
 HD3 near 0 dB
 -------------

@@ -47,7 +47,7 @@ The second runs the tests:
 |---|---|
 | `tanvo netlist [--check]` | writes `cells/*.spice` from the sizes file, or compares them with it |
 | `tanvo sizes check` | reads and checks the sizes file |
-| `tanvo sim stage1 [--corner C] [--param NAME=VALUE]` | runs the stage-1 benches on the schematic |
+| `tanvo sim stage1 [--corner C] [--param NAME=VALUE] [--bench B] [--samples N]` | runs the stage-1 benches on the schematic, or N mismatch samples of them printed as their spread |
 | `tanvo law stage1` | gain against the control input y at 21 settings and every corner, with its span and its distance from a straight line |
 | `make layouts` | draws every cell into `build/gds/` |
 | `make signoff` | builds, then runs the sign-off |
