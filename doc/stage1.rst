@@ -244,7 +244,7 @@ The neutralisers also load each output with a few femtofarads for the common mod
      - 8
      - 13.7 at ff_hot
 
-The stage uses 28 µm and 8 µm. The step figure is taken after half recovery, and a level loop with 35° of phase margin has passed it before, so these figures do not show that either loop has margin. No loop-gain bench exists yet.
+The stage uses 28 µm and 8 µm. The step figure is taken after half recovery, and a level loop with 35° of phase margin has passed it before, so these figures do not show that either loop has margin. The loops' margins are in Common-mode loop gain.
 
 HD3 near 0 dB
 -------------
@@ -329,6 +329,71 @@ The bench keeps its 20 ps step and ten periods. A 50 ps step and four periods we
      - -0.30
 
 At tt the shorter run misses by 0.62 dB at code 2 and by 8 dB at the near-0 dB code, where four periods end while the stage is still moving into its higher-gain state. It does not agree within 0.5 dB and is not used.
+
+Common-mode loop gain
+---------------------
+
+The bench ``stage1_loop`` measures the return ratio T of both common-mode loops, each cut at its amplifier's output, at 11 settings y = -y_max + k·y_max/5 (k = 0 to 10). ``python3 -m tanvo.loopgain stage1`` copies the stage's subcircuit from the netlist under test as ``vga_stage1_loop``, with ``NHD`` (level loop) and ``NSH`` (share loop) each split in two. The drains and sources of the transistors on the net go to its driver side (``ME2`` and ``MEL2``, ``MD2`` and ``MDL2``, or their extracted fingers), and the gates, the bulks and every resistor, capacitor and extracted parasitic to its load side. The deck ``benches/stage1_loop.sp`` joins the two sides of each net by a 0 V source and feeds a 0 A source into the driver side, so the operating point is the stage's own and one loop stays closed while the other is measured. The command refuses a netlist without the subcircuit, the net, a driver or a load on it.
+
+Each loop is run twice from 1 Hz to 10 GHz at 40 points a decade, with 1 V in series, load side positive, and with 1 A into the driver side. The source's current i is counted from the load side to the driver side, so the load takes −i and the driver 1 + i.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Definition
+   * - Tv
+     - −v(driver side) / v(load side), with the voltage injection
+   * - Ti
+     - (1 + i) / (−i), with the current injection
+   * - T
+     - (Tv·Ti − 1) / (Tv + Ti + 2), positive at low frequency in a loop with negative feedback
+   * - Phase margin
+     - 180° plus the phase of T at each 0 dB crossing, the phase taken continuously from its value at 1 Hz
+   * - Gain margin
+     - −|T| in dB wherever that phase passes −180° or another odd multiple of 180°
+
+Both margins are interpolated linearly in log f between points. Every crossing counts, and each figure is the least over the settings at which the loop crosses 0 dB, printed with its y. A setting at which the loop stays below 0 dB is printed with its largest loop gain and gives no margin. When no setting crosses, the bench prints no margin for that loop and its rows fail as not measured, and so does the gain margin row when the phase passes −180° at no crossing setting. A loop that crosses 0 dB with more than 90° of phase at 1 Hz has positive feedback, and the run fails. ``tanvo loop stage1`` runs the same bench on the schematic and prints every setting.
+
+The method is checked by tests against a loop of ideal elements, an inverting amplifier of 60 dB with poles at 1 kHz and 1 MHz whose 10 kΩ output drives 20 kΩ in parallel with 1 pF through the cut. T agrees with its return ratio within 10⁻⁵ up to 100 MHz, and the phase margin is 58.78° against 58.72° calculated. On the schematic at ss_cold and y = -0.114, T/(1+T) from the level loop's T peaks by 9.36 dB at 376 MHz. A direct ac run from ``VCM`` with both loops closed peaks by 8.00 dB at ``CMS`` and by 8.99 dB at the output common mode, both at 376 MHz. T scaled by 2 or by 1/2, or of the other sign, would predict 22.2, 0.6 or 1.5 dB.
+
+The least margins, from ``tanvo loop stage1`` on the schematic and ``signoff sim signoff/vga.toml stage1_loop`` after extraction, with the setting y at which each occurs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level phase margin (°), schematic, extracted
+     - Level gain margin (dB), schematic, extracted
+     - Share phase margin (°), schematic, extracted
+     - Share gain margin (dB), schematic, extracted
+   * - tt
+     - 41.6 at -0.114, 50.4 at -0.152
+     - 11.5 at -0.152, 12.7 at -0.152
+     - 84.0 at +0.190, 78.6 at +0.190
+     - 19.5 at +0.190, 20.3 at +0.152
+   * - ss_cold
+     - 22.5 at -0.114, 35.4 at -0.190
+     - 9.8 at -0.152, 10.8 at -0.190
+     - 88.6 at +0.038, 83.8 at +0.190
+     - 22.2 at +0.190, 21.8 at +0.152
+   * - ss_hot
+     - 42.2 at -0.114, 45.7 at -0.152
+     - 11.5 at -0.190, 12.5 at -0.190
+     - 82.0 at +0.190, 75.9 at +0.190
+     - 20.4 at +0.190, 18.9 at +0.190
+   * - ff_cold
+     - 52.6 at -0.152, 65.0 at -0.190
+     - 13.0 at -0.114, 14.1 at -0.190
+     - 89.1 at +0.000, 86.7 at +0.038
+     - 28.0 at +0.076, 23.9 at +0.190
+   * - ff_hot
+     - 72.5 at -0.076, 77.3 at -0.076
+     - 15.5 at -0.114, 15.9 at -0.114
+     - 80.2 at +0.190, 76.8 at +0.190
+     - 21.5 at +0.190, 21.6 at +0.152
+
+The level loop crosses 0 dB at every setting and corner, at 3.9 to 357 MHz on the schematic and at 3.7 to 176 MHz after extraction, and its margin is least at the low settings, where it crosses highest. At ss_cold and y = -0.114 it crosses at 357 MHz on the schematic and at 174 MHz after extraction. At ff_cold and y = +0.152 it crosses three times on both netlists, between 9 and 182 MHz. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at every corner but ss_cold, and crosses with 76° to 113° of margin at every other setting. The level loop misses its phase margin row at ss_cold after extraction, and on the schematic at tt, ss_cold and ss_hot, where it also misses its gain margin row at ss_cold.
 
 Figures after extraction
 ------------------------

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from tanvo import Error, fourier, kit, spice
+from tanvo import Error, fourier, kit, loopgain, spice
 from tanvo.law import points as law_points
 
 LIMITS = Path("signoff/vga.limits.toml")
@@ -12,6 +12,8 @@ BENCHES = {
         "cells": ["cells/vga_stage1.spice"],
         "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp", "benches/stage1_neutraliser.sp"],
         "law": "benches/stage1_law.sp",
+        # each loop is cut at its amplifier's output, in the order of the cut ports of xdut
+        "loop": {"deck": "benches/stage1_loop.sp", "cell": "vga_stage1", "nets": {"level": "NHD", "share": "NSH"}},
     },
 }
 
@@ -77,4 +79,25 @@ def law(name, corner_names, folder, workers=None):
     return {
         corner.name: law_points(values, f"the gain-law run at {corner.name}")
         for corner, values in zip(chosen, spice.run_many(jobs, workers))
+    }
+
+
+def loop_entry(name):
+    entry = block(name)
+    if "loop" not in entry:
+        raise BenchError(f"{name} has no loop-gain bench")
+    return entry["loop"]
+
+
+def loop(name, corner_names, folder, workers=None):
+    """{corner: {loop: [Setting in y order]}} from the loop-gain bench."""
+    entry = block(name)
+    chosen = corners(corner_names)
+    jobs = []
+    for corner in chosen:
+        place = Path(folder) / corner.name
+        jobs.append(spice.Job(loopgain.bench_body(loop_entry(name), entry["cells"], place), place, corner))
+    return {
+        corner.name: loopgain.sweep(values, job.folder, loop_entry(name)["nets"])
+        for corner, job, values in zip(chosen, jobs, spice.run_many(jobs, workers))
     }

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tanvo import Error, __version__, bench, law, netlist, sizes
+from tanvo import Error, __version__, bench, law, loopgain, netlist, sizes
 
 USAGE = 2
 FAILURE = 1
@@ -107,12 +107,54 @@ def add_law(parser):
     parser.set_defaults(handler=run_law)
 
 
+def setting_rows(loop, setting):
+    """A row for each 0 dB crossing of a setting, the least gain margin on the first."""
+    head = f"{loop:6} {setting.y:+.3f}  "
+    if not setting.crosses:
+        return [head + f"does not cross 0 dB, largest loop gain {setting.largest_db:.1f} dB"]
+    if setting.gain_margins:
+        frequency, margin = min(setting.gain_margins, key=lambda pair: pair[1])
+        gain = f"{margin:.1f} at {frequency / 1e6:.3g} MHz"
+    else:
+        gain = "phase above -180 deg throughout"
+    rows = []
+    for index, (frequency, margin) in enumerate(setting.crossings):
+        rows.append((head if index == 0 else " " * len(head)) + f"{frequency / 1e6:<14.3g} {margin:<19.1f}" + (gain if index == 0 else ""))
+    return rows
+
+
+def run_loop(arguments):
+    found = bench.loop(arguments.block, arguments.corner, arguments.folder, arguments.workers)
+    for corner, loops in found.items():
+        print(f"{corner}")
+        print("loop   y       0 dB at (MHz)  phase margin (deg) gain margin (dB)")
+        for loop, settings in loops.items():
+            for setting in settings:
+                print("\n".join(setting_rows(loop, setting)))
+        print()
+    print("corner    loop   least phase margin   least gain margin    settings that do not cross 0 dB")
+    for corner, loops in found.items():
+        for loop, settings in loops.items():
+            worst = loopgain.worst(settings)
+            phase = f"{worst['pm_deg']:.1f} deg at {worst['pm_y']:+.3f}" if "pm_deg" in worst else "none"
+            gain = f"{worst['gm_db']:.1f} dB at {worst['gm_y']:+.3f}" if "gm_db" in worst else "none"
+            missed = ", ".join(f"{setting.y:+.3f}" for setting in settings if not setting.crosses)
+            print(f"{corner:9} {loop:6} {phase:20} {gain:20} {missed or '-'}")
+    return 0
+
+
+def add_loop(parser):
+    add_runs(parser, "loop-gain runs", "build/loop")
+    parser.set_defaults(handler=run_loop)
+
+
 # each command adds its own arguments and sets a handler that returns the exit status
 COMMANDS = {
     "sizes": (add_sizes, "the sizes file"),
     "netlist": (add_netlist, "write the schematic netlists from the sizes file"),
     "sim": (add_sim, "run a block's benches on its schematic"),
     "law": (add_law, "gain against the control input at every corner"),
+    "loop": (add_loop, "margins of a block's common-mode loops at every corner"),
 }
 
 

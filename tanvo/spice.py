@@ -111,11 +111,16 @@ def run(body, folder, corner, seed=None, kit=None, post=None):
     seed the run is nominal. A post function, given the log's text, adds the
     figures that the log holds in another form, such as fourier tables.
     """
+    return run_deck(deck_text(body, corner, seed, kit), folder, post)
+
+
+def run_deck(source, folder, post=None):
+    """Simulate a whole deck, title to .end, in its own folder and return its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     log = folder / "deck.log"
-    deck.write_text(deck_text(body, corner, seed, kit))
+    deck.write_text(source)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))

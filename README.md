@@ -49,6 +49,7 @@ The second runs the tests:
 | `tanvo sizes check` | reads and checks the sizes file |
 | `tanvo sim stage1 [--corner C] [--param NAME=VALUE]` | runs the stage-1 benches on the schematic |
 | `tanvo law stage1` | gain against the control input y at 21 settings and every corner, with its span and its distance from a straight line |
+| `tanvo loop stage1 [--corner C] [--workers N]` | phase and gain margins of the stage-1 level and share loops at 11 settings of y and every corner, each loop cut at its amplifier output |
 | `make layouts` | draws every cell into `build/gds/` |
 | `make signoff` | builds, then runs the sign-off |
 
