@@ -1,9 +1,10 @@
-* stage 1: output common mode after a 20 uA common-mode current step into both outputs, and where it settles
+* stage 1: output common mode after a 20 uA common-mode current step into both outputs and where it settles, then after a 50 mV step of VCM
 .include stage1_bench.inc
+.param istep=20u
 vinp inp 0 dc {vcm}
 vinn inn 0 dc {vcm}
-istepp 0 outp pulse(0 20u 200n 1n 1n 1 2)
-istepn 0 outn pulse(0 20u 200n 1n 1n 1 2)
+istepp 0 outp pulse(0 {istep} 200n 1n 1n 1 2)
+istepn 0 outn pulse(0 {istep} 200n 1n 1n 1 2)
 
 .control
 let worst = 0
@@ -45,5 +46,10 @@ end
 let cmfb_overshoot_pct = worst
 let cm_after_step_mv = settle*1e3
 print cmfb_overshoot_pct cm_after_step_mv
+
+* the current step stays off through the VCM steps
+alterparam istep = 0
 .endc
+
+.include stage1_vcmstep.inc
 .end

@@ -148,8 +148,8 @@ One reviewer, given the architecture, the faults above, the second review's case
      - Mended by letting the level amplifier sense the main output common mode instead of the replica's, so the header holds the level whatever the share loop does. After the step the extracted stage settles within 6.9 mV. Row ``stage1_cm_after_step``.
    * - R7
      - A full-range code step swings the output common mode to 0.08 V and 1.6 V for up to 200 ns.
-     - degrades, no row
-     - Open. It matters once the AGC loop moves the code. No row yet.
+     - blocks the code-step rows
+     - Open. It matters once the AGC loop moves the code. After extraction the output common mode moves by 0.95 to 1.09 V and is still 86 to 385 mV away 300 ns after the edge. Rows ``stage1_code_step_cm`` and ``stage1_code_step_settle``.
    * - R8
      - The bypass feed and dead-band devices are minimum size, and in one of eight mismatch samples at ss_cold the bypass turns on at the lowest setting.
      - blocks gain_low in that sample

@@ -246,6 +246,76 @@ The neutralisers also load each output with a few femtofarads for the common mod
 
 The stage uses 28 µm and 8 µm. The step figure is taken after half recovery, and a level loop with 35° of phase margin has passed it before, so these figures do not show that either loop has margin. No loop-gain bench exists yet.
 
+Common-mode steps
+-----------------
+
+The bench sources drive the control currents from a node ``ctl`` whose voltage is y. It sits at the parameter ``y``, so ``alterparam y`` still sets the level, and a pulse of ``ystep`` at ``ydelay`` with edges of ``yedge`` moves it for ``ywidth``. The stage and its load then change setting together, as the VGA's code moves both stages. ``VCM`` steps in the same way by ``vcmstep`` at ``vcmdelay`` with edges of ``vcmedge``. Both steps are zero unless a bench sets them. With both at zero, the ac, step and law benches at tt and ss_cold and the hd3 bench at tt gave the figures of the earlier sources, which read y in the B-sources, to within 0.0002 MHz of bandwidth and 0.000001 dB of HD3, and the step and law figures did not change.
+
+The bench ``stage1_codestep`` moves y from -y_max to +y_max and back, with 10 ns edges and each level held for 1.5 µs. The longest recovery to within 5 mV, at ff_cold after extraction, takes 1.05 µs from the start of the rising edge. The row ``stage1_code_step_cm`` holds the largest distance of the output common mode from ``VCM`` from the first edge on, and ``stage1_code_step_settle`` the largest distance from 300 ns after the start of each edge to the next edge or the end, the worse of the two edges.
+
+The limit of ``stage1_code_step_cm`` is the input common-mode range of the next stage. The bench ``stage1_cm_range``, which ``tanvo sim`` runs and the sign-off does not, holds ``VCM`` at 1.2 V and walks the input common mode down to 0.4 V and up to 1.8 V in 10 mV steps at the lowest setting. Where the gain at 1 MHz first leaves a band of 0.5 dB about its value at 1.2 V, it interpolates the end. When one end is not reached, the half-width is printed only if the other end is nearer than the walk's bound. The figures after extraction are from ``signoff sim`` with the bench added to a copy of ``signoff/vga.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1.2 V (dB)
+     - Low end (V)
+     - High end (V)
+     - Half-width to the nearer end (mV)
+   * - ss_cold
+     - -2.78
+     - 1.000
+     - beyond 1.8
+     - 199.8
+   * - ff_hot
+     - -7.17
+     - 0.936
+     - 1.669
+     - 263.6
+
+Below the range the gain rises, and above it the gain falls. The row's limit is 199 mV. On the schematic the ends are 0.934 to 1.005 V and 1.672 V to beyond 1.8 V over the five corners.
+
+The step bench adds a 50 mV step of ``VCM`` with a 0.1 ns edge at 11 settings, y = -y_max + k·y_max/5. The row ``stage1_vcm_step`` holds the overshoot of the output common mode over the whole response, the peak beyond the final value over the rise from the value before the step, worst over the settings. Each transient runs 200 ns past the step with a 50 ps step. At ss_cold on the schematic, at y = -0.114, a run with a 10 ps step to 580 ns past the step gave 17.55% against the bench's 17.58%.
+
+The figures after extraction are from ``signoff sim signoff/vga.toml stage1_codestep stage1_step``, those on the schematic from ``tanvo sim stage1``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code step, largest (mV)
+     - Code step, after 300 ns (mV)
+     - VCM step overshoot (%), at y
+     - Schematic, the same three
+   * - tt
+     - 1051
+     - 154.6
+     - 2.6 at -0.114
+     - 1053, 154.6, 2.8 at -0.114
+   * - ss_cold
+     - 1088
+     - 86.3
+     - 16.9 at -0.152 (missed)
+     - 1092, 88.7, 17.6 at -0.114
+   * - ss_hot
+     - 948
+     - 281.8
+     - 13.5 at -0.114
+     - 960, 283.2, 9.7 at -0.076
+   * - ff_cold
+     - 1091
+     - 385.3
+     - 0
+     - 1091, 296.0, 0
+   * - ff_hot
+     - 982
+     - 253.9
+     - 0
+     - 981, 248.3, 0
+
+Both code-step rows miss at every corner, the largest distance by about five times its limit. When y rises, the tail current more than doubles within the 10 ns edge, and the output common mode falls by 0.95 to 1.09 V. On the schematic it comes back to within 50 mV of ``VCM`` 430 to 590 ns after the start of the edge, after a rebound of up to 285 mV, and after extraction at ff_cold 740 ns. When y falls, it rises by about 0.45 V and comes back within 160 ns. In the VCM step at ss_cold on the schematic the output common mode peaks 1.4 ns after the step and then rings at about 380 MHz below its final value. At the ff corners it does not pass its final value. The recovery times, the rebound, the peak and the ringing were read from waveforms of the same transients, written out in separate runs with a 10 ps step for the VCM step. Tests run the three measurements on behavioural stand-ins.
+
 HD3 near 0 dB
 -------------
 

@@ -10,7 +10,15 @@ LIMITS = Path("signoff/vga.limits.toml")
 BENCHES = {
     "stage1": {
         "cells": ["cells/vga_stage1.spice"],
-        "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp", "benches/stage1_neutraliser.sp"],
+        "benches": [
+            "benches/stage1_ac.sp",
+            "benches/stage1_hd3.sp",
+            "benches/stage1_step.sp",
+            "benches/stage1_codestep.sp",
+            "benches/stage1_headroom.sp",
+            "benches/stage1_neutraliser.sp",
+            "benches/stage1_cm_range.sp",
+        ],
         "law": "benches/stage1_law.sp",
     },
 }
