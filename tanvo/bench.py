@@ -11,7 +11,16 @@ LIMITS = Path("signoff/vga.limits.toml")
 BENCHES = {
     "stage1": {
         "cells": ["cells/vga_stage1.spice"],
-        "benches": ["benches/stage1_ac.sp", "benches/stage1_hd3.sp", "benches/stage1_step.sp", "benches/stage1_headroom.sp", "benches/stage1_neutraliser.sp", "benches/stage1_load.sp"],
+        "benches": [
+            "benches/stage1_ac.sp",
+            "benches/stage1_hd3.sp",
+            "benches/stage1_step.sp",
+            "benches/stage1_codestep.sp",
+            "benches/stage1_headroom.sp",
+            "benches/stage1_neutraliser.sp",
+            "benches/stage1_cm_range.sp",
+            "benches/stage1_load.sp",
+        ],
         "law": "benches/stage1_law.sp",
         # each loop is cut at its amplifier's output, in the order of the cut ports of xdut
         "loop": {"deck": "benches/stage1_loop.sp", "cell": "vga_stage1", "nets": {"level": "NHD", "share": "NSH"}},
