@@ -41,7 +41,7 @@ XMD1 YD CMS TD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XMD2 NSH OR TD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDL1 YD YD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDL2 NSH YD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMET TE IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMET TE IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XME1 YE CMS TE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XME2 NHD VCM TE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEL1 YE YE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,7 +54,7 @@ XRFB FB GB VSS sky130_fd_pr__res_high_po_0p35 l=0.6
 XRFR FR GR VSS sky130_fd_pr__res_high_po_0p35 l=3
 XRSA OUTN CMS VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRSB OUTP CMS VSS sky130_fd_pr__res_high_po_0p35 l=20
-XRZE NHD NZE VSS sky130_fd_pr__res_high_po_0p35 l=8
+XRZE NHD NZE VSS sky130_fd_pr__res_high_po_0p35 l=14
 XCSA OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCSB OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCCD NSH VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28

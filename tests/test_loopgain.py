@@ -11,6 +11,8 @@ from tanvo.loopgain import LoopError, Setting, read_data, return_ratio, setting,
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "loopgain"
 STAGE1 = ROOT / "cells" / "vga_stage1.spice"
+# the first sizing, whose level loop peaks by 8 dB at ss_cold, so that a wrong T shows
+FIRST = CASES / "stage1_first.spice"
 
 # the known loop's parameters, as in known.sp
 A0, P1, P2, RS, RL, CL = 1000.0, 1e3, 1e6, 10e3, 20e3, 1e-12
@@ -446,18 +448,18 @@ def peaking(frequencies, response):
 
 @pytest.fixture(scope="module")
 def closed_loop(tmp_path_factory):
-    # ss_cold at y = -0.114, where the review found the level loop's least margin
+    # ss_cold at y = -0.114, where the review found the first sizing's least margin
     corner = bench.corners(["ss_cold"])[0]
     folder = tmp_path_factory.mktemp("closed")
     entry = bench.loop_entry("stage1")
-    body = loopgain.bench_body(entry, [STAGE1], folder / "loop") + ".param loop_first=2 loop_last=2\n"
+    body = loopgain.bench_body(entry, [FIRST], folder / "loop") + ".param loop_first=2 loop_last=2\n"
     values = spice.run(body, folder / "loop", corner)
     level = sweep(values, folder / "loop", entry["nets"])["level"]
     frequencies, (drive, load) = read_data(folder / "loop" / "level_v_02", ["v(level_drive)", "v(level_load)"])
     _, (current,) = read_data(folder / "loop" / "level_i_02", ["i(vlevel)"])
     ratios = return_ratio(drive, load, current)
 
-    direct = spice.run(spice.bench_body(CASES / "closed_level.sp", [STAGE1]), folder / "direct", corner)
+    direct = spice.run(spice.bench_body(CASES / "closed_level.sp", [FIRST]), folder / "direct", corner)
     closed_frequencies, (sensed, plus, minus) = read_data(folder / "direct" / "closed", ["v(xdut.cms)", "v(outp)", "v(outn)"])
     assert closed_frequencies == frequencies
     assert (level[0].y, direct["y_closed"]) == pytest.approx((-0.114, -0.114))
