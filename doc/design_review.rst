@@ -133,7 +133,7 @@ One reviewer, given the architecture, the faults above, the second review's case
    * - R3
      - The 20 µA common-mode step rings at about 250 MHz with 13 to 54% overshoot, through the shared ``VSRC`` node.
      - blocks the CMFB step row
-     - Mended by a resistor in series with the level loop's compensation capacitor (``RZE``), which adds a zero, and by larger compensation capacitors. The neutralisers raised the overshoot after extraction to 23.0% at ss_cold, and a larger share-loop capacitor with a longer zero resistor brought it to 9.8 to 13.7%. Row ``stage1_cmfb_step``, whose figure is taken after half recovery, so the loops' margins are not shown.
+     - Mended by a resistor in series with the level loop's compensation capacitor (``RZE``), which adds a zero, and by larger compensation capacitors. That zero left the level loop with 22.5° of margin (L1 below). With the level amplifier at a quarter of its current and a 14 µm zero resistor the current step overshoots by 10.1 to 12.3% after extraction. Row ``stage1_cmfb_step``, whose figure is taken after half recovery, and the loop-gain and VCM step rows.
    * - R4
      - At the highest setting at the cold corners the share amplifier's output reaches the bottom of its range, and the main load carries 26% more than the replica.
      - blocks gain_high at ff_cold
@@ -141,7 +141,7 @@ One reviewer, given the architecture, the faults above, the second review's case
    * - R5
      - Under mismatch the top-setting load current spreads by σ ≈ 50%, mostly from the small generator mirrors. Seven of 16 samples fall below 18.5 dB at tt.
      - degrades gain_high, defeats part of the change
-     - Open. Row ``stage1_gain_high_mismatch`` (10 samples at tt, 16.5 dB) holds it. The extracted samples run from 17.75 to 25.47 dB and meet it, but the spread is unchanged, and the same seeds gave 16.40 dB in one sample on the layout before the compensation change. The generator's mirrors need area, or the difference a·I2 − b·I1 must be formed where errors do not grow fivefold.
+     - Mended. The generator's mirrors are long and have area, I1 enters a long diode and the tails mirror a short one of their own, and the replica is at half scale with its own return. Over 30 samples at tt on the schematic the load current at the highest setting spreads by σ = 10.5% against 48.1% before, and the gain by 0.37 dB against 1.58 dB. Row ``stage1_gain_high_mismatch``: 18.44 to 19.44 dB after extraction.
    * - R6
      - At the lowest setting the share loop can act only one way, so after the step the output stays 41 to 65 mV high.
      - blocks the output CM row after a disturbance
@@ -149,13 +149,21 @@ One reviewer, given the architecture, the faults above, the second review's case
    * - R7
      - A full-range code step swings the output common mode to 0.08 V and 1.6 V for up to 200 ns.
      - blocks the code-step rows
-     - Open. It matters once the AGC loop moves the code. After extraction the output common mode moves by 0.95 to 1.09 V and is still 86 to 385 mV away 300 ns after the edge. Rows ``stage1_code_step_cm`` and ``stage1_code_step_settle``.
+     - Open. It matters once the AGC loop moves the code. After extraction the output common mode moves by 0.93 to 1.08 V, and 300 ns after the edge it is still 235 to 473 mV away. The limit of 199 mV is the nearer end of the next stage's input common-mode range at ss_cold. Rows ``stage1_code_step_cm`` and ``stage1_code_step_settle``, pending.
    * - R8
      - The bypass feed and dead-band devices are minimum size, and in one of eight mismatch samples at ss_cold the bypass turns on at the lowest setting.
      - blocks gain_low in that sample
-     - Open. The dead band is a variable of the stage sizing search. No mismatch row holds the lowest setting yet.
+     - Mended. Both devices have twice their width at the same ratio, and with the new generator the bypass replica's drive stays at -343 mV or below in ten samples at ss_cold on the schematic, where one sample of the first sizing reached +751 mV. Row ``stage1_gain_low_mismatch`` (10 samples at ss_cold): -2.82 to -1.66 dB after extraction, which misses -5.0 dB as the nominal does (R1).
+   * - L1
+     - A loop-gain bench (double injection at ``NHD``) found the level loop with 22.5° of phase margin at ss_cold, y = -0.114, on the schematic, 38.3° after extraction. It crossed 0 dB on the plateau that the zero resistor gives, at up to 357 MHz.
+     - blocks the loop margin rows, rings on a VCM step
+     - Mended. The level amplifier's tail carries a quarter of its first current and the zero resistor is 14 µm. After extraction the least phase margin is 55.3° and the least gain margin 14.2 dB, both at ss_cold. Rows ``stage1_level_pm``, ``stage1_level_gm``, ``stage1_share_pm`` and ``stage1_share_gm``. The slower loop costs about 4 dB of HD3 at tt.
+   * - L2
+     - The current-step figure, taken after half recovery, read 9.8 to 13.7% on the loop of L1, while a VCM step with its overshoot taken over the whole response read 16.9% at ss_cold after extraction.
+     - hid L1
+     - Mended. The step bench adds a 50 mV VCM step at 11 settings with its overshoot over the whole response, now 0.74% at most. Row ``stage1_vcm_step``.
 
-The reviewer did not examine extracted parasitics, the trim DAC's standing current, noise, PSRR, group delay, the supply at ±5% or the crossed corners, and ran transients only, no loop-gain analysis.
+The reviewer did not examine extracted parasitics, the trim DAC's standing current, noise, PSRR, group delay, the supply at ±5% or the crossed corners, and ran transients only, no loop-gain analysis. Rows L1 and L2 come from the project's own loop-gain and step benches, not from that reviewer.
 
 Second review of the architecture
 ---------------------------------
@@ -169,7 +177,7 @@ Second review of the architecture
      - Status
    * - 1
      - The top-setting load current is a small open-loop difference that mismatch can erase, and no row sees it.
-     - Partly mended. The share loop slaves the main load current to the replica, but the generator still forms a·I2 − b·I1 open loop (R5 above). Row ``stage1_gain_high_mismatch``, unmet.
+     - Mended for stage 1. The share loop slaves the main load current to the replica, and the generator forms a·I2 − b·I1 from long mirrors, so the difference spreads by σ = 7.1% at tt (R5 above). Row ``stage1_gain_high_mismatch``.
    * - 2
      - A common-mode loop can oscillate at the high codes while every row passes, since no transient runs there.
      - Handled for stage 1. The step bench runs at y = -y_max, 0 and +y_max at every corner. The VGA-level rows come with the post amplifier and the top level.
@@ -223,7 +231,7 @@ Stage 1's output node carries about 100 fF of devices before wiring, so the firs
    * - 22
      - A level loop with 35° of phase margin passed the step row, whose overshoot is taken after half recovery.
      - Loop-gain rows for every common-mode loop, and a VCM step whose overshoot is taken over the whole response.
-     - Not covered yet. No loop-gain bench exists, and ``stage1_cmfb_step`` still takes its overshoot after half recovery.
+     - Rows ``stage1_level_pm``, ``stage1_level_gm``, ``stage1_share_pm`` and ``stage1_share_gm`` from the bench ``stage1_loop`` at 11 settings and every corner, and ``stage1_vcm_step``. The level loop was mended (L1 above).
    * - 23
      - A follower output stage has no headroom at a 0.8 V output common mode.
      - An output common mode near 0.6 V, with the active inductive load measured beside it.

@@ -244,7 +244,7 @@ The neutralisers also load each output with a few femtofarads for the common mod
      - 8
      - 13.7 at ff_hot
 
-The stage uses 28 µm and 8 µm. The step figure is taken after half recovery, and a level loop with 35° of phase margin has passed it before, so these figures do not show that either loop has margin. The loops' margins are in Common-mode loop gain.
+That sizing used 28 µm and 8 µm. The step figure is taken after half recovery, and it did not show that the level loop then had 22.5° of phase margin at ss_cold on the schematic. The level loop's compensation was set again with the loop-gain bench (see Common-mode loop gain).
 
 Mismatch
 --------
@@ -285,7 +285,7 @@ Each mirror's current error is σ(ΔI/I) = (gm/ID)·σ(ΔVT), with σ(ΔVT) = A�
      - 4.2
      - 0.6%
 
-Taken in quadrature with the weights of their terms, these give σ = 40% for the generator's output in the first sizing and 7.9% now. The mismatch run below gives 49.5% and 7.1%. The rest of the spread is in the replica, which sets the main loads to twice its own current through the share loop. The replica load and follower were doubled to half scale, and the generator's output now reaches the replica through long mirrors of its own (``MLC``, ``MRR``, ``MTR``) instead of the short return that also feeds the follower sinks. A larger share amplifier (4/1 µm input pair, 2/1 µm loads) took the spread from 10.4% to 9.8% only and slows the loop, so it was not kept.
+Taken in quadrature with the weights of their terms, these give σ = 40% for the generator's output in the first sizing and 7.9% now. The mismatch run below gives 49.5% and 7.1%. The rest of the spread is in the replica, which sets the main loads to twice its own current through the share loop. The replica load and follower were doubled to half scale, and the generator's output now reaches the replica through long mirrors of its own (``MLC``, ``MRR``, ``MTR``) instead of the short return that also feeds the follower sinks. A larger share amplifier (4/1 µm input pair, 2/1 µm loads) took the spread from 10.4% to 9.8% only, in runs before the level amplifier's change, and slows the loop, so it was not kept.
 
 The figures come from ``tanvo sim stage1 --bench stage1_load --corner tt --samples 30`` on the schematic, with seeds 1 to 30, at commit 4de3575 for the first sizing and with the sizes of this document. The load current is the mean of the two main loads at y = +y_max.
 
@@ -300,8 +300,8 @@ The figures come from ``tanvo sim stage1 --bench stage1_load --corner tt --sampl
    * - Load current (µA)
      - 17.27
      - 8.32 (48.1%)
-     - 16.90
-     - 1.77 (10.4%)
+     - 16.88
+     - 1.77 (10.5%)
    * - Generator output a·I2 − b·I1 (µA)
      - 4.07
      - 2.02 (49.5%)
@@ -313,7 +313,7 @@ The figures come from ``tanvo sim stage1 --bench stage1_load --corner tt --sampl
      - 18.80
      - 0.37
 
-The gain at the highest setting ran from 16.32 to 23.20 dB over the 30 samples in the first sizing and runs from 18.20 to 19.72 dB now. The mend costs supply current: the longer mirrors carry I1/2 instead of I1/4, the tails' diode takes I1/4 and the replica and its return take twice as much. The stage draws 0.718 mA at tt on the schematic, 41 µA more than before.
+The gain at the highest setting ran from 16.32 to 23.20 dB over the 30 samples in the first sizing and runs from 18.20 to 19.72 dB now. The mend costs supply current: the longer mirrors carry I1/2 instead of I1/4, the tails' diode takes I1/4 and the replica and its return take twice as much. The stage draws 0.716 mA at tt on the schematic, 39 µA more than before.
 
 At the lowest setting the bypass must stay off. Its replica is fed by a 1/15 copy of the share current and loaded by a dead-band current of 0.21·I1, so the bypass turns on once the share current passes about 3.2·I1. In the first sizing both devices were near the kit's smallest. Both now have twice the width at the same ratio, so the turn-on point is unchanged and their own spread is smaller. The bench ``stage1_load`` also prints the bypass replica's gate less the degeneration midpoint at y = -y_max. From ``tanvo sim stage1 --bench stage1_load --corner ss_cold --samples 10``, at commit 4de3575 and with the sizes of this document:
 
@@ -328,7 +328,7 @@ At the lowest setting the bypass must stay off. Its replica is fed by a 1/15 cop
      - -343
    * - Gain at 1 MHz (dB)
      - -3.33 to +2.06
-     - -3.19 to -1.59
+     - -3.20 to -1.54
    * - Share current, greatest (µA)
      - 22.3
      - 23.8
@@ -340,9 +340,9 @@ Common-mode steps
 
 The bench sources drive the control currents from a node ``ctl`` whose voltage is y. It sits at the parameter ``y``, so ``alterparam y`` still sets the level, and a pulse of ``ystep`` at ``ydelay`` with edges of ``yedge`` moves it for ``ywidth``. The stage and its load then change setting together, as the VGA's code moves both stages. ``VCM`` steps in the same way by ``vcmstep`` at ``vcmdelay`` with edges of ``vcmedge``. Both steps are zero unless a bench sets them. With both at zero, the ac, step and law benches at tt and ss_cold and the hd3 bench at tt gave the figures of the earlier sources, which read y in the B-sources, to within 0.0002 MHz of bandwidth and 0.000001 dB of HD3, and the step and law figures did not change.
 
-The bench ``stage1_codestep`` moves y from -y_max to +y_max and back, with 10 ns edges and each level held for 1.5 µs. The longest recovery to within 5 mV, at ff_cold after extraction, takes 1.05 µs from the start of the rising edge. The row ``stage1_code_step_cm`` holds the largest distance of the output common mode from ``VCM`` from the first edge on, and ``stage1_code_step_settle`` the largest distance from 300 ns after the start of each edge to the next edge or the end, the worse of the two edges.
+The bench ``stage1_codestep`` moves y from -y_max to +y_max and back, with 10 ns edges and each level held for 1.5 µs. In the first sizing the longest recovery to within 5 mV, at ff_cold after extraction, took 1.05 µs from the start of the rising edge. The row ``stage1_code_step_cm`` holds the largest distance of the output common mode from ``VCM`` from the first edge on, and ``stage1_code_step_settle`` the largest distance from 300 ns after the start of each edge to the next edge or the end, the worse of the two edges.
 
-The limit of ``stage1_code_step_cm`` is the input common-mode range of the next stage. The bench ``stage1_cm_range``, which ``tanvo sim`` runs and the sign-off does not, holds ``VCM`` at 1.2 V and walks the input common mode down to 0.4 V and up to 1.8 V in 10 mV steps at the lowest setting. Where the gain at 1 MHz first leaves a band of 0.5 dB about its value at 1.2 V, it interpolates the end. When one end is not reached, the half-width is printed only if the other end is nearer than the walk's bound. The figures after extraction are from ``signoff sim`` with the bench added to a copy of ``signoff/vga.toml``:
+The limit of ``stage1_code_step_cm`` is the input common-mode range of the next stage. The bench ``stage1_cm_range``, which the sign-off runs at every corner without a row, holds ``VCM`` at 1.2 V and walks the input common mode down to 0.4 V and up to 1.8 V in 10 mV steps at the lowest setting. Where the gain at 1 MHz first leaves a band of 0.5 dB about its value at 1.2 V, it interpolates the end. When one end is not reached, the half-width is printed only if the other end is nearer than the walk's bound. The limit was set from the first sizing, with the bench run by ``signoff sim`` from a copy of ``signoff/vga.toml`` that named it:
 
 .. list-table::
    :header-rows: 1
@@ -365,9 +365,9 @@ The limit of ``stage1_code_step_cm`` is the input common-mode range of the next 
 
 Below the range the gain rises, and above it the gain falls. The row's limit is 199 mV. On the schematic the ends are 0.934 to 1.005 V and 1.672 V to beyond 1.8 V over the five corners.
 
-The step bench adds a 50 mV step of ``VCM`` with a 0.1 ns edge at 11 settings, y = -y_max + k·y_max/5. The row ``stage1_vcm_step`` holds the overshoot of the output common mode over the whole response, the peak beyond the final value over the rise from the value before the step, worst over the settings. Each transient runs 200 ns past the step with a 50 ps step. At ss_cold on the schematic, at y = -0.114, a run with a 10 ps step to 580 ns past the step gave 17.55% against the bench's 17.58%.
+The step bench adds a 50 mV step of ``VCM`` with a 0.1 ns edge at 11 settings, y = -y_max + k·y_max/5. The row ``stage1_vcm_step`` holds the overshoot of the output common mode over the whole response, the peak beyond the final value over the rise from the value before the step, worst over the settings. Each transient runs 200 ns past the step with a 50 ps step. On the first sizing at ss_cold, y = -0.114, on the schematic, a run with a 10 ps step to 580 ns past the step gave 17.55% against the bench's 17.58%.
 
-The figures after extraction are from ``signoff sim signoff/vga.toml stage1_codestep stage1_step``, those on the schematic from ``tanvo sim stage1``:
+The figures are from the sign-off run of Figures after extraction:
 
 .. list-table::
    :header-rows: 1
@@ -376,34 +376,28 @@ The figures after extraction are from ``signoff sim signoff/vga.toml stage1_code
      - Code step, largest (mV)
      - Code step, after 300 ns (mV)
      - VCM step overshoot (%), at y
-     - Schematic, the same three
    * - tt
-     - 1051
-     - 154.6
-     - 2.6 at -0.114
-     - 1053, 154.6, 2.8 at -0.114
+     - 1044
+     - 386.9
+     - 0
    * - ss_cold
-     - 1088
-     - 86.3
-     - 16.9 at -0.152 (missed)
-     - 1092, 88.7, 17.6 at -0.114
+     - 1084
+     - 473.0
+     - 0.74 at -0.076
    * - ss_hot
-     - 948
-     - 281.8
-     - 13.5 at -0.114
-     - 960, 283.2, 9.7 at -0.076
+     - 971.8
+     - 358.3
+     - 0
    * - ff_cold
-     - 1091
-     - 385.3
-     - 0
-     - 1091, 296.0, 0
+     - 1077
+     - 300.9
+     - 0.05 at -0.152
    * - ff_hot
-     - 982
-     - 253.9
+     - 926.3
+     - 234.7
      - 0
-     - 981, 248.3, 0
 
-Both code-step rows miss at every corner, the largest distance by about five times its limit. When y rises, the tail current more than doubles within the 10 ns edge, and the output common mode falls by 0.95 to 1.09 V. On the schematic it comes back to within 50 mV of ``VCM`` 430 to 590 ns after the start of the edge, after a rebound of up to 285 mV, and after extraction at ff_cold 740 ns. When y falls, it rises by about 0.45 V and comes back within 160 ns. In the VCM step at ss_cold on the schematic the output common mode peaks 1.4 ns after the step and then rings at about 380 MHz below its final value. At the ff corners it does not pass its final value. The recovery times, the rebound, the peak and the ringing were read from waveforms of the same transients, written out in separate runs with a 10 ps step for the VCM step. Tests run the three measurements on behavioural stand-ins.
+Both code-step rows miss at every corner, the largest distance by about five times its limit. When y rises, the tail current more than doubles within the 10 ns edge, and the output common mode falls by about 1 V. In the first sizing, whose waveforms were read from the same transients, the output common mode came back to within 50 mV of ``VCM`` 430 to 590 ns after the start of the rising edge on the schematic, after a rebound of up to 285 mV, and after extraction at ff_cold after 740 ns. When y fell, it rose by about 0.45 V and came back within 160 ns. With the slower level loop of this sizing it is still 235 to 473 mV away 300 ns after the edge. The first sizing's VCM step peaked 1.4 ns after the step at ss_cold on the schematic and then rang at about 380 MHz, 16.9% over its final value after extraction. With the mended level loop the output common mode follows VCM without passing its final value by more than 0.74%. Tests run the three measurements on behavioural stand-ins.
 
 HD3 near 0 dB
 -------------
@@ -516,7 +510,79 @@ Both margins are interpolated linearly in log f between points. Every crossing c
 
 The method is checked by tests against a loop of ideal elements, an inverting amplifier of 60 dB with poles at 1 kHz and 1 MHz whose 10 kΩ output drives 20 kΩ in parallel with 1 pF through the cut. T agrees with its return ratio within 10⁻⁵ up to 100 MHz, and the phase margin is 58.78° against 58.72° calculated. On the schematic at ss_cold and y = -0.114, T/(1+T) from the level loop's T peaks by 9.36 dB at 376 MHz. A direct ac run from ``VCM`` with both loops closed peaks by 8.00 dB at ``CMS`` and by 8.99 dB at the output common mode, both at 376 MHz. T scaled by 2 or by 1/2, or of the other sign, would predict 22.2, 0.6 or 1.5 dB.
 
-The least margins, from ``tanvo loop stage1`` on the schematic and ``signoff sim signoff/vga.toml stage1_loop`` after extraction, with the setting y at which each occurs:
+The cross-check against a direct ac run needs a loop that peaks, so it runs on the netlist of the first sizing, kept as a test input. With the mended level loop the closed loop barely peaks, and a wrong T would not show.
+
+The first sizing failed the rows. Its level loop crossed 0 dB at up to 357 MHz on the schematic, and its least phase margin was 22.5° at ss_cold, y = -0.114, on the schematic and 38.3° after extraction, once the generator of the section Mismatch was in. The zero resistor in series with ``CCE`` was long enough that above the zero the loop gain stayed flat at about gm·R of the level amplifier, and it crossed 0 dB on that plateau, where the header node and the amplifier's mirror take the phase. A shorter resistor lowers the plateau and gives margin, but the 20 µA current step then leaves a deeper dip below its final value. The common-mode impedance of the outputs has two zeros at DC, one for each integrating loop, so the step response has no net area, and the fast rise must be paid back by a dip. The dip is shallower the slower the level loop's integrator is against its plateau. The level amplifier's tail therefore got a role of its own (``level_tail``) and now carries a quarter of its first current, and the zero resistor is 14 µm long instead of 8 µm. The plateau falls to less than half and the integrator's gain to about a quarter.
+
+Each build below was extracted and ``signoff sim signoff/vga.toml stage1_step stage1_loop`` run at every corner. The figures are the worst over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level amplifier tail (W/L, µm)
+     - Zero resistor (µm)
+     - Share compensation (µm square)
+     - Level phase margin (°)
+     - Current step overshoot (%)
+   * - 1/1
+     - 8
+     - 28
+     - 38.3
+     - 18.2
+   * - 1/1
+     - 6
+     - 28
+     - 51.2
+     - 23.9
+   * - 0.5/1
+     - 8
+     - 28
+     - 64.4
+     - 19.8
+   * - 0.5/1
+     - 8
+     - 22
+     - 64.5
+     - 20.7
+   * - 0.5/1
+     - 10
+     - 28
+     - 49.7
+     - 15.4
+   * - 0.5/1
+     - 12
+     - 30
+     - 42.0
+     - 12.7
+   * - 0.5/2
+     - 12
+     - 28
+     - 61.9
+     - 13.7
+   * - 0.5/2
+     - 14
+     - 28
+     - 55.3
+     - 12.3
+   * - 0.5/2
+     - 16
+     - 28
+     - 49.7
+     - 11.3
+   * - 0.5/2
+     - 20
+     - 28
+     - 38.8
+     - 13.0
+   * - 0.42/3.4
+     - 24
+     - 28
+     - 60.6
+     - 12.7
+
+The stage uses 0.5/2 µm and 14 µm. The slower level amplifier costs HD3 at tt. With the generator of this sizing, the hd3 bench after extraction at tt gave -54.6 dBc at the lowest setting and -51.8 dBc at code 2 with the first level amplifier and its 8 µm resistor, and it gives -51.0 and -48.8 dBc now (``signoff sim signoff/vga.toml stage1_hd3 --corner tt`` on each build). Both rows already miss at the cold corners and are left to the stage sizing search, which must weigh the level loop's speed against HD3.
+
+The least margins of this sizing, from ``tanvo loop stage1`` on the schematic and from the sign-off run of Figures after extraction, with the setting y at which each occurs:
 
 .. list-table::
    :header-rows: 1
@@ -527,37 +593,37 @@ The least margins, from ``tanvo loop stage1`` on the schematic and ``signoff sim
      - Share phase margin (°), schematic, extracted
      - Share gain margin (dB), schematic, extracted
    * - tt
-     - 41.6 at -0.114, 50.4 at -0.152
-     - 11.5 at -0.152, 12.7 at -0.152
-     - 84.0 at +0.190, 78.6 at +0.190
-     - 19.5 at +0.190, 20.3 at +0.152
+     - 62.2 at -0.114, 74.3 at -0.114
+     - 13.6 at -0.114, 16.3 at -0.152
+     - 79.8 at +0.190, 71.5 at +0.190
+     - 20.9 at +0.152, 18.5 at +0.152
    * - ss_cold
-     - 22.5 at -0.114, 35.4 at -0.190
-     - 9.8 at -0.152, 10.8 at -0.190
-     - 88.6 at +0.038, 83.8 at +0.190
-     - 22.2 at +0.190, 21.8 at +0.152
+     - 37.9 at -0.114, 55.3 at -0.190
+     - 11.6 at -0.152, 14.2 at -0.190
+     - 82.5 at -0.038, 76.1 at +0.190
+     - 22.5 at +0.114, 19.1 at +0.152
    * - ss_hot
-     - 42.2 at -0.114, 45.7 at -0.152
-     - 11.5 at -0.190, 12.5 at -0.190
-     - 82.0 at +0.190, 75.9 at +0.190
-     - 20.4 at +0.190, 18.9 at +0.190
+     - 62.7 at -0.114, 69.0 at -0.114
+     - 14.0 at -0.152, 16.5 at -0.114
+     - 77.7 at +0.190, 69.8 at +0.190
+     - 22.7 at +0.152, 18.8 at +0.152
    * - ff_cold
-     - 52.6 at -0.152, 65.0 at -0.190
-     - 13.0 at -0.114, 14.1 at -0.190
-     - 89.1 at +0.000, 86.7 at +0.038
-     - 28.0 at +0.076, 23.9 at +0.190
+     - 66.3 at -0.190, 88.7 at -0.152
+     - 13.8 at -0.190, 17.1 at -0.152
+     - 82.9 at -0.038, 79.4 at -0.038
+     - 25.8 at +0.076, 22.7 at +0.076
    * - ff_hot
-     - 72.5 at -0.076, 77.3 at -0.076
-     - 15.5 at -0.114, 15.9 at -0.114
-     - 80.2 at +0.190, 76.8 at +0.190
-     - 21.5 at +0.190, 21.6 at +0.152
+     - 109.8 at -0.076, 112.2 at +0.190
+     - 17.6 at -0.114, 19.7 at -0.114
+     - 77.8 at +0.190, 71.5 at +0.190
+     - 25.6 at +0.152, 21.5 at +0.152
 
-The level loop crosses 0 dB at every setting and corner, at 3.9 to 357 MHz on the schematic and at 3.7 to 176 MHz after extraction, and its margin is least at the low settings, where it crosses highest. At ss_cold and y = -0.114 it crosses at 357 MHz on the schematic and at 174 MHz after extraction. At ff_cold and y = +0.152 it crosses three times on both netlists, between 9 and 182 MHz. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at every corner but ss_cold, and crosses with 76° to 113° of margin at every other setting. The level loop misses its phase margin row at ss_cold after extraction, and on the schematic at tt, ss_cold and ss_hot, where it also misses its gain margin row at ss_cold.
+Every loop row is met after extraction. On the schematic the level loop has only 37.9° at ss_cold, since the extracted wiring slows the header node and the outputs, which moves the crossing down. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at tt, ss_hot and ss_cold after extraction, and at tt, ff_cold and ff_hot on the schematic.
 
 Figures after extraction
 ------------------------
 
-The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of this sizing, run at commit 5f46ba7 in a fresh clone. A figure that misses its limit is marked.
+The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of this sizing, run at commit 70887f7. A figure that misses its limit is marked.
 
 .. list-table::
    :header-rows: 1
@@ -569,98 +635,168 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
      - ss_hot
      - ff_cold
      - ff_hot
+
    * - Gain, lowest setting (dB)
      - at most -5.0
-     - -4.87 (missed)
-     - -2.78 (missed)
-     - -7.63
-     - -2.81 (missed)
-     - -7.17
+     - -4.78 (missed)
+     - -2.37 (missed)
+     - -7.59
+     - -2.60 (missed)
+     - -7.14
+
    * - Gain, highest setting (dB)
      - at least 16.5
-     - 18.71
-     - 19.35
-     - 17.90
-     - 17.69
-     - 16.79
+     - 18.93
+     - 19.40
+     - 18.01
+     - 18.27
+     - 17.05
+
    * - Bandwidth, highest setting (MHz)
      - at least 480
-     - 559
-     - 553
-     - 397 (missed)
-     - 862
-     - 576
+     - 535
+     - 541
+     - 388 (missed)
+     - 788
+     - 548
+
    * - Peaking (dB)
      - at most 1
-     - 0.23
-     - 0.33
-     - 0.20
-     - 0.80
-     - 0.06
+     - 0.16
+     - 0.26
+     - 0.09
+     - 0.50
+     - 0.02
+
    * - HD3, lowest setting (dBc)
      - at most -53
-     - -56.1
+     - -51.0 (missed)
      - -35.7 (missed)
-     - -86.2
-     - -40.4 (missed)
-     - -70.2
+     - -68.5
+     - -40.8 (missed)
+     - -62.3
+
    * - HD3, code 2 (dBc)
      - at most -53
-     - -53.4
-     - -36.0 (missed)
-     - -81.4
-     - -39.7 (missed)
-     - -67.9
+     - -48.8 (missed)
+     - -35.1 (missed)
+     - -67.2
+     - -39.5 (missed)
+     - -62.0
+
    * - HD3, near 0 dB (dBc)
      - at most -53
-     - -13.6 (missed)
-     - -12.5 (missed)
-     - -15.5 (missed)
-     - -13.2 (missed)
-     - -16.7 (missed)
+     - -14.8 at code 12 (missed)
+     - no code at or below -3.0 dB (missed)
+     - -16.2 at code 12 (missed)
+     - -14.1 at code 11 (missed)
+     - -16.8 at code 12 (missed)
+
    * - Gain law, distance from a straight line (dB)
      - at most 0.6
-     - 6.86 (missed)
-     - 7.57 (missed)
-     - 6.61 (missed)
-     - 6.80 (missed)
-     - 6.22 (missed)
+     - 6.70 (missed)
+     - 6.63 (missed)
+     - 6.33 (missed)
+     - 7.02 (missed)
+     - 6.60 (missed)
+
    * - Output CM error (mV)
      - at most 50
-     - 3.8
      - 2.4
-     - 5.0
-     - 2.9
-     - 6.9
+     - 2.1
+     - 2.7
+     - 2.1
+     - 4.8
+
    * - Stage current (mA)
      - at most 0.86
-     - 0.677
-     - 0.617
-     - 0.589
-     - 0.780
-     - 0.741
-   * - CMFB step overshoot (%)
-     - at most 15
-     - 9.8
-     - 12.3
-     - 13.0
-     - 9.9
-     - 13.7
-   * - Output CM after the step (mV)
-     - at most 50
-     - 3.9
-     - 2.4
-     - 5.0
-     - 3.0
-     - 6.9
+     - 0.716
+     - 0.651
+     - 0.626
+     - 0.822
+     - 0.785
 
-The span of the law over the 21 settings is 21.1 to 25.5 dB. Under mismatch, the gain at the highest setting at tt ran from 17.75 to 25.47 dB over the 10 samples, which meets ``stage1_gain_high_mismatch``. The same seeds gave 16.40 dB in one sample on the layout before the compensation change, since the kit's mismatch draw follows the order of the devices in the extracted netlist, so the row is met by this draw and not by a smaller spread. The layout is 77.3 µm by 142.8 µm, 10,958 µm² as the sign-off measures it.
+   * - Current step overshoot (%)
+     - at most 15
+     - 10.3
+     - 11.2
+     - 12.3
+     - 10.1
+     - 11.7
+
+   * - Output CM after the current step (mV)
+     - at most 50
+     - 2.4
+     - 1.6
+     - 2.7
+     - 2.1
+     - 4.8
+
+   * - Level loop phase margin (°)
+     - at least 45
+     - 74.3
+     - 55.3
+     - 69.0
+     - 88.7
+     - 112.2
+
+   * - Level loop gain margin (dB)
+     - at least 10
+     - 16.3
+     - 14.2
+     - 16.5
+     - 17.1
+     - 19.7
+
+   * - Share loop phase margin (°)
+     - at least 45
+     - 71.5
+     - 76.1
+     - 69.8
+     - 79.4
+     - 71.5
+
+   * - Share loop gain margin (dB)
+     - at least 10
+     - 18.5
+     - 19.1
+     - 18.8
+     - 22.7
+     - 21.5
+
+   * - Code step, largest CM distance (mV)
+     - at most 199
+     - 1044 (missed)
+     - 1084 (missed)
+     - 972 (missed)
+     - 1077 (missed)
+     - 926 (missed)
+
+   * - Code step, CM distance after 300 ns (mV)
+     - at most 50
+     - 387 (missed)
+     - 473 (missed)
+     - 358 (missed)
+     - 301 (missed)
+     - 235 (missed)
+
+   * - VCM step overshoot (%)
+     - at most 15
+     - 0
+     - 0.74
+     - 0
+     - 0.05
+     - 0
+
+The span of the law over the 21 settings is 21.2 to 25.6 dB. Under mismatch, the gain at the highest setting at tt runs from 18.44 to 19.44 dB over the 10 samples of ``stage1_gain_high_mismatch``, against 17.75 to 25.47 dB in the first sizing. The gain at the lowest setting at ss_cold runs from -2.82 to -1.66 dB over the 10 samples of ``stage1_gain_low_mismatch``, which misses -5.0 dB as the nominal does. The layout is 99.7 µm by 145.2 µm, 14,374 µm² as the sign-off measures it, against 10,958 µm² before the generator's mirrors grew.
 
 Open rows
 ---------
 
 Each missed row stands in the pending list with its best figure. They point at the stage sizing search.
 
-- Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 2.2 dB above its row. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as in this sizing, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
-- Bandwidth at the highest setting. The gain-bandwidth product after extraction at ss_hot is about 3.1 GHz (17.9 dB at 397 MHz). 480 MHz needs 3.8 GHz at that gain, or 3.2 GHz if the gain at ss_hot were brought down to the row's 16.5 dB, which ff_hot's 16.79 dB does not allow without a change in the corner spread. The extracted stage is slower than its schematic (643 MHz there), through the wiring on each output and the junctions of the drawn fingers and dummies.
+- Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 2.6 dB above its row. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as at commit 5f46ba7, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
+- Bandwidth at the highest setting. The gain-bandwidth product after extraction at ss_hot is about 3.1 GHz (18.0 dB at 388 MHz). 480 MHz needs 3.8 GHz at that gain, or 3.2 GHz if the gain at ss_hot were brought down to the row's 16.5 dB, which ff_hot's 17.05 dB does not allow without a change in the corner spread. The extracted stage is slower than its schematic (604 MHz there), through the wiring on each output and the junctions of the drawn fingers and dummies.
+- HD3 at tt. The level amplifier at a quarter of its first current costs about 4 dB (see Common-mode loop gain).
+- The code step. The common-mode loops cannot follow a tail current that doubles within 10 ns. The slew of the code, which the gain DAC and the generator will set, and the loops' range are left to the search and to those cells.
 - HD3 near 0 dB and the gain law. Both follow from the bypass, which turns on over two settings of y and, near its turn-on, under a large input. The dead band, the replica and the bypass size are variables of the search.
