@@ -342,7 +342,7 @@ The bench sources drive the control currents from a node ``ctl`` whose voltage i
 
 The bench ``stage1_codestep`` moves y from -y_max to +y_max and back, with 10 ns edges and each level held for 1.5 µs. In the first sizing the longest recovery to within 5 mV, at ff_cold after extraction, took 1.05 µs from the start of the rising edge. The row ``stage1_code_step_cm`` holds the largest distance of the output common mode from ``VCM`` from the first edge on, and ``stage1_code_step_settle`` the largest distance from 300 ns after the start of each edge to the next edge or the end, the worse of the two edges.
 
-The limit of ``stage1_code_step_cm`` is the input common-mode range of the next stage. The bench ``stage1_cm_range``, which the sign-off runs at every corner without a row, holds ``VCM`` at 1.2 V and walks the input common mode down to 0.4 V and up to 1.8 V in 10 mV steps at the lowest setting. Where the gain at 1 MHz first leaves a band of 0.5 dB about its value at 1.2 V, it interpolates the end. When one end is not reached, the half-width is printed only if the other end is nearer than the walk's bound. The limit was set from the first sizing, with the bench run by ``signoff sim`` from a copy of ``signoff/vga.toml`` that named it:
+The limit of ``stage1_code_step_cm`` is the input common-mode range of the next stage. The bench ``stage1_cm_range`` holds ``VCM`` at 1.2 V and walks the input common mode down to 0.4 V and up to 1.8 V in 10 mV steps at the lowest setting. Where the gain at 1 MHz first leaves a band of 0.5 dB about its value at 1.2 V, it interpolates the end. When one end is not reached, the half-width is printed only if the other end is nearer than the walk's bound. The bench is listed in ``signoff/vga.toml`` without a row, so the sign-off does not run it and ``signoff sim signoff/vga.toml stage1_cm_range --corner ss_cold,ff_hot`` does. The limit was set from the first sizing. The same command on this sizing gives a low end of 0.997 V and a half-width of 202.7 mV at ss_cold, and 0.935 V to 1.668 V with a half-width of 264.8 mV at ff_hot, so the limit of 199 mV stands. The first sizing gave:
 
 .. list-table::
    :header-rows: 1

@@ -291,40 +291,25 @@ def test_read_data_missing_file(tmp_path):
         read_data(tmp_path / "level_v_00", ["v(level_drive)", "v(level_load)"])
 
 
-def test_read_data_garbled_number(tmp_path):
-    path = write(tmp_path / "level_i_00", " frequency i(vlevel) i(vlevel)\n 1.0e+00 -1.0e-03 2.0e-04\n 2.0e+00 -1.0e-0x 2.0e-04\n")
-    with pytest.raises(LoopError, match="line 3 is not 3 finite numbers"):
-        read_data(path, ["i(vlevel)"])
+HEAD = " frequency i(vlevel) i(vlevel)\n"
+ROW = " 1.0e+00 -1.0e-03 2.0e-04\n"
 
 
-def test_read_data_short_row(tmp_path):
-    path = write(tmp_path / "level_i_00", " frequency i(vlevel) i(vlevel)\n 1.0e+00 -1.0e-03 2.0e-04\n 2.0e+00 -1.0e-03\n")
-    with pytest.raises(LoopError, match="line 3 is not 3 finite numbers"):
-        read_data(path, ["i(vlevel)"])
-
-
-def test_read_data_nan(tmp_path):
-    path = write(tmp_path / "level_i_00", " frequency i(vlevel) i(vlevel)\n 1.0e+00 nan 2.0e-04\n 2.0e+00 -1.0e-03 2.0e-04\n")
-    with pytest.raises(LoopError, match="line 2 is not 3 finite numbers"):
-        read_data(path, ["i(vlevel)"])
-
-
-def test_read_data_other_vectors(tmp_path):
-    path = write(tmp_path / "level_i_00", " frequency i(vshare) i(vshare)\n 1.0e+00 -1.0e-03 2.0e-04\n 2.0e+00 -1.0e-03 2.0e-04\n")
-    with pytest.raises(LoopError, match="not frequency i\\(vlevel\\) i\\(vlevel\\)"):
-        read_data(path, ["i(vlevel)"])
-
-
-def test_read_data_frequency_must_rise(tmp_path):
-    path = write(tmp_path / "level_i_00", " frequency i(vlevel) i(vlevel)\n 2.0e+00 -1.0e-03 2.0e-04\n 1.0e+00 -1.0e-03 2.0e-04\n")
-    with pytest.raises(LoopError, match="does not rise"):
-        read_data(path, ["i(vlevel)"])
-
-
-def test_read_data_needs_a_sweep(tmp_path):
-    path = write(tmp_path / "level_i_00", " frequency i(vlevel) i(vlevel)\n 1.0e+00 -1.0e-03 2.0e-04\n")
-    with pytest.raises(LoopError, match="too few"):
-        read_data(path, ["i(vlevel)"])
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        (HEAD + ROW + " 2.0e+00 -1.0e-0x 2.0e-04\n", "line 3 is not 3 finite numbers"),
+        (HEAD + ROW + " 2.0e+00 -1.0e-03\n", "line 3 is not 3 finite numbers"),
+        (HEAD + " 1.0e+00 nan 2.0e-04\n 2.0e+00 -1.0e-03 2.0e-04\n", "line 2 is not 3 finite numbers"),
+        (" frequency i(vshare) i(vshare)\n" + ROW + " 2.0e+00 -1.0e-03 2.0e-04\n", "not frequency i\\(vlevel\\) i\\(vlevel\\)"),
+        (HEAD + " 2.0e+00 -1.0e-03 2.0e-04\n" + ROW, "does not rise"),
+        (HEAD + ROW, "too few"),
+    ],
+    ids=["garbled number", "short row", "nan", "other vectors", "falling frequency", "one point"],
+)
+def test_read_data_refuses(tmp_path, text, reason):
+    with pytest.raises(LoopError, match=reason):
+        read_data(write(tmp_path / "level_i_00", text), ["i(vlevel)"])
 
 
 def test_voltage_injection_must_be_1_v():

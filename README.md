@@ -55,4 +55,4 @@ The second runs the tests:
 
 ## Sign-off time on two cores
 
-At commit 5f46ba7, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 15 min 48 s, of which the benches on the extracted netlist (five corners and ten mismatch samples) took 932 s. Most of that is the hd3 bench, whose three transients of ten periods at a 20 ps step run one after another at each corner.
+At commit 1345694, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 29 min 11 s, of which the benches on the extracted netlist (five corners and twenty mismatch samples) took 1701 s. At commit 5f46ba7, before the loop-gain, code-step and VCM-step benches and the mismatch samples at ss_cold, it took 15 min 48 s.
