@@ -618,7 +618,7 @@ The least margins of this sizing, from ``tanvo loop stage1`` on the schematic an
      - 77.8 at +0.190, 71.5 at +0.190
      - 25.6 at +0.152, 21.5 at +0.152
 
-Every loop row is met after extraction. On the schematic the level loop has only 37.9° at ss_cold, since the extracted wiring slows the header node and the outputs, which moves the crossing down. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at tt, ss_hot and ss_cold after extraction, and at tt, ff_cold and ff_hot on the schematic.
+Every loop row is met after extraction. On the schematic the level loop has only 37.9° at ss_cold. The extracted loop crosses 0 dB lower, which is taken to come from the wiring capacitance on the header node and the outputs, but that was not isolated. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at tt, ss_hot and ss_cold after extraction, and at tt, ff_cold and ff_hot on the schematic.
 
 Figures after extraction
 ------------------------
