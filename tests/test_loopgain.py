@@ -231,36 +231,23 @@ def test_split_two_nets():
     assert lines["XMEL2"].split()[1:5] == ["NHD_drive", "YE_load", "VDD", "VDD"]
 
 
-def test_split_refuses_a_net_named_twice():
-    with pytest.raises(LoopError, match="named twice"):
-        split((CASES / "schematic.spice").read_text(), "level", ["NHD", "nhd"])
-
-
-def test_split_refuses_a_missing_net():
-    with pytest.raises(LoopError, match="subcircuit level has no net NSH"):
-        split((CASES / "schematic.spice").read_text(), "level", ["NSH"])
-
-
-def test_split_refuses_a_net_without_a_driver():
-    # NZE holds only the zero resistor and the capacitor
-    with pytest.raises(LoopError, match="no transistor drain or source drives NZE"):
-        split((CASES / "schematic.spice").read_text(), "level", ["NZE"])
-
-
-def test_split_refuses_a_net_without_a_load():
-    # TE holds only drains and sources
-    with pytest.raises(LoopError, match="nothing loads TE"):
-        split((CASES / "schematic.spice").read_text(), "level", ["TE"])
-
-
-def test_split_refuses_a_missing_subcircuit():
-    with pytest.raises(LoopError, match="no subcircuit vga_stage1"):
-        split((CASES / "extracted.spice").read_text(), "vga_stage1", ["nhd"])
-
-
-def test_split_refuses_a_port():
-    with pytest.raises(LoopError, match="VSRC is a port of level"):
-        split((CASES / "schematic.spice").read_text(), "level", ["VSRC"])
+@pytest.mark.parametrize(
+    "case, cell, nets, reason",
+    [
+        ("schematic", "level", ["NHD", "nhd"], "named twice"),
+        ("schematic", "level", ["NSH"], "subcircuit level has no net NSH"),
+        # NZE holds only the zero resistor and the capacitor
+        ("schematic", "level", ["NZE"], "no transistor drain or source drives NZE"),
+        # TE holds only drains and sources
+        ("schematic", "level", ["TE"], "nothing loads TE"),
+        ("extracted", "vga_stage1", ["nhd"], "no subcircuit vga_stage1"),
+        ("schematic", "level", ["VSRC"], "VSRC is a port of level"),
+    ],
+    ids=["net named twice", "missing net", "no driver", "no load", "missing subcircuit", "port"],
+)
+def test_split_refuses(case, cell, nets, reason):
+    with pytest.raises(LoopError, match=reason):
+        split((CASES / f"{case}.spice").read_text(), cell, nets)
 
 
 def test_split_refuses_a_source_on_the_net():
