@@ -25,6 +25,11 @@ BENCHES = {
         # each loop is cut at its amplifier's output, in the order of the cut ports of xdut
         "loop": {"deck": "benches/stage1_loop.sp", "cell": "vga_stage1", "nets": {"level": "NHD", "share": "NSH"}},
     },
+    "post": {
+        "cells": ["cells/vga_post.spice"],
+        "benches": ["benches/post_ac.sp", "benches/post_hd3.sp", "benches/post_cin_hand.sp"],
+        "loop": {"deck": "benches/post_loop.sp", "cell": "vga_post", "nets": {"cmfb": "NCM", "reference": "NRF"}},
+    },
 }
 
 
