@@ -1,6 +1,6 @@
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = build/gds/vga_stage1.gds
+LAYOUTS = build/gds/vga_stage1.gds build/gds/vga_post.gds
 
 .PHONY: all setup netlists layouts main test signoff clean
 

@@ -62,14 +62,49 @@ SCHEMA = {
             "level_compensation": MIM,
         },
     },
+    "post": {
+        "scalars": {"degeneration_strips": (int, 1, 40)},
+        "device": {
+            "input": NMOS + NMOS_LVT,
+            "tail": NMOS,
+            "current_source": PMOS,
+            "follower": NMOS_LVT + NMOS,
+            "follower_sink": NMOS,
+            "reference_pass": PMOS,
+            "reference_copy": PMOS,
+            "tail_reference": NMOS,
+            "reference_input": PMOS_LVT,
+            "reference_load": NMOS_LVT,
+            "bias_reference": NMOS,
+            "bias_copy": NMOS,
+            "bias_diode": PMOS,
+            "reference_tail": PMOS,
+            "amp_tail": NMOS,
+            "amp_input": NMOS_LVT + NMOS,
+            "amp_load": PMOS,
+        },
+        "resistor": {
+            "degeneration": POLY,
+            "load": POLY,
+            "reference": POLY,
+            "sense": POLY,
+        },
+        "capacitor": {
+            "neutraliser": MIM,
+            "degeneration": MIM,
+            "cmfb_compensation": MIM,
+        },
+    },
 }
 
 PORTS = {
     "vga_stage1": "VDD VSS INP INN OUTP OUTN I1 I2 IB VCM",
+    "vga_post": "VDD VSS INP INN OUTP OUTN VREF VOCM IB",
 }
 
 # instance, role, then drain gate source bulk (a device), two ends (a resistor, the third
-# terminal is the substrate) or top and bottom plate (a capacitor)
+# terminal is the substrate) or top and bottom plate (a capacitor); a resistor may name the
+# scalar that counts its strips in parallel, numbered from 1 after the instance name
 STAGE1 = {
     "device": [
         ("MR1", "i1_reference", "I1 I1 VSS VSS"),
@@ -138,7 +173,54 @@ STAGE1 = {
     ],
 }
 
-CELLS = {"vga_stage1": ("stage1", STAGE1)}
+POST = {
+    "device": [
+        ("M1A", "input", "XN INP SA VSS"),
+        ("M1B", "input", "XP INN SB VSS"),
+        ("MTA", "tail", "SA ND VSS VSS"),
+        ("MTB", "tail", "SB ND VSS VSS"),
+        ("MPA", "current_source", "XN NCM VDD VDD"),
+        ("MPB", "current_source", "XP NCM VDD VDD"),
+        ("MFA", "follower", "VDD XN OUTN VSS"),
+        ("MFB", "follower", "VDD XP OUTP VSS"),
+        ("MSA", "follower_sink", "OUTN ND VSS VSS"),
+        ("MSB", "follower_sink", "OUTP ND VSS VSS"),
+        ("MPR", "reference_pass", "VR NRF VDD VDD"),
+        ("MPC", "reference_copy", "ND NRF VDD VDD"),
+        ("MND", "tail_reference", "ND ND VSS VSS"),
+        ("MEA", "reference_input", "EA VR TE VDD"),
+        ("MEB", "reference_input", "NRF VREF TE VDD"),
+        ("MLA", "reference_load", "EA EA VSS VSS"),
+        ("MLB", "reference_load", "NRF EA VSS VSS"),
+        ("MIB", "bias_reference", "IB IB VSS VSS"),
+        ("MIT", "bias_copy", "PT IB VSS VSS"),
+        ("MPD", "bias_diode", "PT PT VDD VDD"),
+        ("MPE", "reference_tail", "TE PT VDD VDD"),
+        ("MCT", "amp_tail", "TC IB VSS VSS"),
+        ("MCA", "amp_input", "CD SX TC VSS"),
+        ("MCB", "amp_input", "NCM VOCM TC VSS"),
+        ("MCL", "amp_load", "CD CD VDD VDD"),
+        ("MCM", "amp_load", "NCM CD VDD VDD"),
+    ],
+    "resistor": [
+        ("RD", "degeneration", "SA SB", "degeneration_strips"),
+        ("RLA", "load", "VDD XN"),
+        ("RLB", "load", "VDD XP"),
+        ("RRF", "reference", "VR VSS"),
+        ("RSA", "sense", "XN SX"),
+        ("RSB", "sense", "XP SX"),
+        ("RSC", "sense", "OUTN SX"),
+        ("RSD", "sense", "OUTP SX"),
+    ],
+    "capacitor": [
+        ("CNA", "neutraliser", "XP INP"),
+        ("CNB", "neutraliser", "XN INN"),
+        ("CDG", "degeneration", "SA SB"),
+        ("CCM", "cmfb_compensation", "NCM VDD"),
+    ],
+}
+
+CELLS = {"vga_stage1": ("stage1", STAGE1), "vga_post": ("post", POST)}
 
 
 def number(value):
@@ -169,9 +251,12 @@ def lines(cell, found):
         device = sizes_of.devices[role]
         areas = " ".join(f"{key}={number(value)}" for key, value in junctions(device).items())
         text.append(f"X{name} {nets} {device.model.spice} w={number(device.w)} l={number(device.l)} nf={device.nf} {areas}")
-    for name, role, nets in circuit["resistor"]:
+    for name, role, nets, *copies in circuit["resistor"]:
         resistor = sizes_of.resistors[role]
-        text.append(f"X{name} {nets} VSS {resistor.model.spice} l={number(resistor.l)}")
+        # strips in parallel, counted by a scalar of the sizes file
+        names = [f"{name}{index}" for index in range(1, sizes_of.scalars[copies[0]] + 1)] if copies else [name]
+        for each in names:
+            text.append(f"X{each} {nets} VSS {resistor.model.spice} l={number(resistor.l)}")
     for name, role, nets in circuit["capacitor"]:
         capacitor = sizes_of.capacitors[role]
         text.append(f"X{name} {nets} {capacitor.model.spice} w={number(capacitor.w)} l={number(capacitor.l)}")

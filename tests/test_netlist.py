@@ -58,13 +58,15 @@ def test_check_fails_on_a_stale_netlist(tmp_path, monkeypatch, capsys):
 def test_every_role_is_used():
     for section, circuit in netlist.CELLS.values():
         for part, roles in netlist.SCHEMA[section].items():
-            used = {role for _, role, _ in circuit[part]}
+            if part == "scalars":
+                continue
+            used = {entry[1] for entry in circuit[part]}
             assert used == set(roles), part
 
 
 def test_instance_names_are_unique():
     for _, circuit in netlist.CELLS.values():
-        names = [name for part in circuit.values() for name, _, _ in part]
+        names = [entry[0] for part in circuit.values() for entry in part]
         assert len(names) == len(set(names))
 
 
@@ -77,7 +79,24 @@ def test_device_line_carries_the_sizes_and_junctions(tmp_path):
 
 
 def test_no_multiplier_on_any_instance():
-    assert not re.search(r"\bm=", netlist.text("vga_stage1", SIZES))
+    for cell in netlist.CELLS:
+        assert not re.search(r"\bm=", netlist.text(cell, SIZES))
+
+
+def strips(tmp_path, count):
+    path = variant(tmp_path, "[post]\ndegeneration_strips = 2\n", f"[post]\ndegeneration_strips = {count}\n")
+    return re.findall(r"^X(RD\d+) SA SB VSS sky130_fd_pr__res_high_po_0p35 l=\S+$", netlist.text("vga_post", path), re.M)
+
+
+def test_degeneration_is_drawn_as_the_counted_strips(tmp_path):
+    assert strips(tmp_path, 3) == ["RD1", "RD2", "RD3"]
+    assert strips(tmp_path, 1) == ["RD1"]
+
+
+def test_degeneration_strips_below_one_fail(tmp_path):
+    with pytest.raises(SizesError, match="below the least allowed 1") as caught:
+        strips(tmp_path, 0)
+    assert caught.value.key == "post.degeneration_strips"
 
 
 def test_missing_sizes_file(tmp_path, capsys):
