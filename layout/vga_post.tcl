@@ -27,7 +27,7 @@ layout::run vga_post cells/vga_post.spice build/gds/vga_post.gds {
     layout::group amplifier_load {MPD MPE MPR MPC MCL MCM}
     layout::group sense {RSA RSB RSC RSD} -segment 5
     layout::group neutralisers {CNA CNB CDG}
-    layout::group compensation {CCM}
+    layout::group compensation {CCM CRF}
 
     foreach group {input tail_a tail_b degeneration sources loads followers sinks
                    reference_resistor reference_input reference_load bias
@@ -37,7 +37,7 @@ layout::run vga_post cells/vga_post.spice build/gds/vga_post.gds {
 
     layout::row down {compensation amplifier_load amplifier_input}
     layout::row down {sense loads sources} -back {VDD NCM SX}
-    layout::row up {tail_a degeneration neutralisers input followers sinks} -back {VSS ND}
+    layout::row up {neutralisers input degeneration tail_a followers sinks} -back {VSS ND}
     layout::row up {tail_b reference_resistor reference_input reference_load bias} -back {VSS ND}
 }
 }

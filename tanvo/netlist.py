@@ -93,6 +93,7 @@ SCHEMA = {
             "neutraliser": MIM,
             "degeneration": MIM,
             "cmfb_compensation": MIM,
+            "reference_compensation": MIM,
         },
     },
 }
@@ -217,6 +218,7 @@ POST = {
         ("CNB", "neutraliser", "XN INN"),
         ("CDG", "degeneration", "SA SB"),
         ("CCM", "cmfb_compensation", "NCM VDD"),
+        ("CRF", "reference_compensation", "NRF VDD"),
     ],
 }
 
