@@ -21,6 +21,7 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl cells/%.spice
 
 main: all
 	$(PYTHON) -m tanvo.cli sim stage1 --corner tt
+	$(PYTHON) -m tanvo.cli sim post --corner tt
 
 test:
 	$(PYTHON) -m pytest -q

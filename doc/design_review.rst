@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture review found seventeen faults in the architecture, each with a failing case and a fix. The table gives, for each, the test or run that covers it in the project. A row whose part is not built says so. The stage-1 rows are those of ``signoff/vga.toml``, run at the five locked corners on the extracted netlist.
+The architecture review found seventeen faults in the architecture, each with a failing case and a fix. The table gives, for each, the test or run that covers it in the project. A row whose part is not built says so. The stage-1 and post-amplifier rows are those of ``signoff/vga.toml``, run at the five locked corners on the extracted netlist.
 
 Architecture review
 -------------------
@@ -29,7 +29,7 @@ Architecture review
      - The post amplifier's HD3 at a 1.5 mA tail.
      - blocks hd3
      - A tail of about 2.5 mA set by a voltage across ``res_high_po``.
-     - Not built yet (``vga_post``).
+     - Rows ``post_hd3`` and ``post_output_swing``. The post amplifier drives the load from source followers, so its gain stage carries 0.64 to 0.81 mA per side (see the post amplifier's description). The VGA's hd3 bench is not built yet.
    * - 4
      - A sign-only SAR search leaves a whole LSB.
      - blocks offset
@@ -64,7 +64,7 @@ Architecture review
      - The output pole falls short at ss_hot.
      - blocks bandwidth
      - The output pole is sized at ss_hot.
-     - Not built yet (``vga_post``).
+     - Row ``post_bandwidth``, whose least figure is at ss_hot. The VGA's gain bench is not built yet.
    * - 11
      - A ``pfet_01v8`` bias loop amplifier has no headroom at ss_cold.
      - blocks start-up and bias
@@ -74,7 +74,7 @@ Architecture review
      - A MIM across the post amplifier's sense resistors loads the output.
      - degrades bandwidth
      - The compensation sits at the error amplifier's output.
-     - Not built yet (``vga_post``). In stage 1 the capacitors across the sense resistors are kept at 2.5 µm square, since they load each output through the common-mode node.
+     - In the post amplifier the CMFB's MIM ``CCM`` sits at its amplifier's output ``NCM`` and the sense resistors carry none. Rows ``post_cmfb_pm``, ``post_cmfb_gm`` and ``post_bandwidth``. In stage 1 the capacitors across the sense resistors are kept at 2.5 µm square, since they load each output through the common-mode node.
    * - 13
      - The stage gain span was counted with a linear law and a load that the chain cannot have.
      - blocks gain_max
@@ -89,7 +89,7 @@ Architecture review
      - HD3 shares add in amplitude, and PTAT tails shrink at ss_cold.
      - blocks hd3
      - A budget of -53 dBc for each variable stage, and tails that follow a voltage across ``res_high_po``.
-     - Rows ``stage1_hd3_low``, ``stage1_hd3_code2`` and ``stage1_hd3_near0``. In the benches I0 is an ideal voltage across a ``res_high_po`` resistor.
+     - Rows ``stage1_hd3_low``, ``stage1_hd3_code2``, ``stage1_hd3_near0`` and ``post_hd3``. In the stage benches I0 is an ideal voltage across a ``res_high_po`` resistor. The post amplifier forces its ``VREF`` pin across its own ``res_high_po`` resistor and mirrors that current to every tail.
    * - 16
      - The lowest code cannot sit within half a step of 0 dB.
      - blocks gain_min, or hd3 at ss_cold
@@ -215,15 +215,15 @@ Stage 1's output node carries about 100 fF of devices before wiring, so the firs
    * - 18
      - The post amplifier misses -47 dBc at a 2.5 mA tail.
      - A source-follower output stage, or the thesis's active inductive load.
-     - Not built yet (``vga_post``).
+     - Both were measured on the schematic with real tails and CMFB, and the follower output stage was chosen. Rows ``post_hd3``, ``post_supply`` and ``post_supply_mismatch``.
    * - 19
      - The post amplifier's input capacitance breaks stage 2's pole.
      - An input-capacitance row of 60 fF per side at 300 MHz.
-     - Not built yet (``vga_post``, ``vga_stage2``).
+     - Row ``post_input_capacitance``, held with cross-coupled MIM neutralisers. Stage 2's bandwidth row with the post amplifier as its load is not built yet (``vga_stage2``).
    * - 20
      - The post amplifier's gain spreads by 2 dB over the corners, so a stage span counted from a resistor ratio is short.
      - The post amplifier's window from its own five-corner run, and each stage from -5.0 to 16.5 dB at every corner.
-     - Rows ``stage1_gain_low`` and ``stage1_gain_high``. The post amplifier's window is not built yet.
+     - Rows ``stage1_gain_low``, ``stage1_gain_high``, ``post_gain`` and ``post_gain_mismatch``.
    * - 21
      - With the stages unequal, the code nearest 0 dB lies beyond the codes that the stage's HD3 rows run.
      - The stage's HD3 is held at the highest code whose stage gain is at most -3.0 dB at that corner.
@@ -231,12 +231,48 @@ Stage 1's output node carries about 100 fF of devices before wiring, so the firs
    * - 22
      - A level loop with 35° of phase margin passed the step row, whose overshoot is taken after half recovery.
      - Loop-gain rows for every common-mode loop, and a VCM step whose overshoot is taken over the whole response.
-     - Rows ``stage1_level_pm``, ``stage1_level_gm``, ``stage1_share_pm`` and ``stage1_share_gm`` from the bench ``stage1_loop`` at 11 settings and every corner, and ``stage1_vcm_step``. The level loop was mended (L1 above).
+     - Rows ``stage1_level_pm``, ``stage1_level_gm``, ``stage1_share_pm`` and ``stage1_share_gm`` from the bench ``stage1_loop`` at 11 settings and every corner, and ``stage1_vcm_step``. The level loop was mended (L1 above). The post amplifier's CMFB and tail-reference loops have the rows ``post_cmfb_pm``, ``post_cmfb_gm``, ``post_reference_pm`` and ``post_reference_gm``.
    * - 23
      - A follower output stage has no headroom at a 0.8 V output common mode.
      - An output common mode near 0.6 V, with the active inductive load measured beside it.
-     - Not built yet (``vga_post``).
+     - The output common mode is 0.6 V. Rows ``post_gain``, ``post_hd3`` and ``post_output_cm``.
    * - 24
      - The follower's level moves the post amplifier's gain stage out of its window over the corners.
      - The gain stage's output level is held, and the output common mode carries its own row.
-     - Not built yet (``vga_post``).
+     - The CMFB holds the mean of the gain stage's level and the output level, so each moves by half the followers' VGS over the corners. Rows ``post_hd3``, ``post_gain`` and ``post_output_cm``. Holding the gain stage's level alone put the output 102 to 110 mV from its level at ss_cold and ff_hot.
+
+Post amplifier
+--------------
+
+One reviewer, given the architecture, findings 3, 10, 12, 15 and 18 to 24 and the chosen schematic of the post amplifier, tried to break it by simulation before it was drawn. That schematic had 280/0.35 PMOS sources, 160/0.15 followers at 0.45 mA, 2/2 devices in the reference amplifier, a single-finger tail diode and no neutralisers or degeneration capacitor. The cell was then extracted, and the sizes changed as the post amplifier's description gives. The cases below were run again on the cell as built where the status gives a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 46
+
+   * - #
+     - Case found
+     - Severity
+     - Status
+   * - P1
+     - At VDD = 1.71 V the CMFB still holds the gain stage's level near 1.24 V, so the whole drop comes off the PMOS sources. HD3 fell to -42.0 dBc at ss_cold and -42.9 dBc at ss_hot.
+     - blocks HD3 at the supply crossings
+     - Open. On the cell as built, schematic, HD3 at 1.71 V is -40.3 dBc at ss_cold, -41.2 dBc at ss_hot and -43.7 dBc at tt, since its PMOS sources are smaller. A ``VOCM`` that follows VDD left -46.2 dBc at ss_hot in the reviewer's runs, because a lower gain-stage level squeezes the input pair's drain instead. The locked corners are at 1.8 V. Listed under the crossings study in ``signoff/pending``.
+   * - P2
+     - A ``VOCM`` that follows VDD, as one from a string off VDD does, puts the output common mode 105.7 mV from its level at ss_cold and 1.71 V.
+     - blocks the output CM row at the supply crossings
+     - Open. The post amplifier's ``VOCM`` must come from a reference that does not follow VDD, a rule carried by the bias cell's pending row.
+   * - P3
+     - Under mismatch the supply spread by σ = 0.20 mA at ff_cold, and 5 of 20 samples exceeded 2.88 mA. The reference amplifier (2/2 devices) gave ``VR`` a σ of 12 mV, and the tail diode was one 2 µm finger.
+     - degrades the supply row
+     - Mended. The reference amplifier's devices are 8/2 in two fingers, the tail diode has three fingers fed from a copy three times the pass device, and the followers carry a quarter less. Over 20 samples at ff_cold after extraction the supply runs from 2.28 to 2.60 mA (σ = 0.087 mA). Rows ``post_supply`` and ``post_supply_mismatch``. The crossed corner ss with low passives, 2.94 mA on the reviewed schematic, is not run again.
+   * - P4
+     - Mismatch and a 1.71 V supply together took the gain to 7.44 dB at ff_cold (one seed of 20).
+     - degrades the gain window
+     - Partly mended by P3. Over 20 samples at ff_cold and 1.8 V after extraction the gain runs from 7.62 to 8.33 dB. Row ``post_gain_mismatch``. The 1.71 V case is not run again.
+   * - P5
+     - An input common mode 50 mV high leaves HD3 at -47.09 dBc at ff_hot.
+     - degrades HD3
+     - Open. On the cell as built, schematic, it is -46.8 dBc at ff_hot and -47.1 dBc at ss_hot. The stage common mode is held within 50 mV by stage 2's output common-mode row, so this is the edge of the window that stage 2 must keep.
+
+The reviewer found the following held on the reviewed schematic: the swing (±0.92 V of differential output at ss_cold), the supply at ±5% apart from HD3, the input common mode at 1.15 V, the crossed corners sf and fs at 1.8 V, the loop margins at 1.71 and 1.89 V and at the crossed corners, steps of ``VOCM`` (2.4 to 3.6% overshoot), start-up from a VDD ramp at every corner with no second operating point, and HD3 under mismatch at 1.8 V. The reviewer did not run the extracted netlist, a stage-2 driver, noise or PSRR.

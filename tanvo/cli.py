@@ -123,9 +123,9 @@ def add_law(parser):
     parser.set_defaults(handler=run_law)
 
 
-def setting_rows(loop, setting):
+def setting_rows(loop, setting, width=6):
     """A row for each 0 dB crossing of a setting, the least gain margin on the first."""
-    head = f"{loop:6} {setting.y:+.3f}  "
+    head = f"{loop:{width}} {setting.y:+.3f}  "
     if not setting.crosses:
         return [head + f"does not cross 0 dB, largest loop gain {setting.largest_db:.1f} dB"]
     if setting.gain_margins:
@@ -141,21 +141,22 @@ def setting_rows(loop, setting):
 
 def run_loop(arguments):
     found = bench.loop(arguments.block, arguments.corner, arguments.folder, arguments.workers)
+    width = max([6] + [len(loop) for loops in found.values() for loop in loops])
     for corner, loops in found.items():
         print(f"{corner}")
-        print("loop   y       0 dB at (MHz)  phase margin (deg) gain margin (dB)")
+        print(f"{'loop':{width}} y       0 dB at (MHz)  phase margin (deg) gain margin (dB)")
         for loop, settings in loops.items():
             for setting in settings:
-                print("\n".join(setting_rows(loop, setting)))
+                print("\n".join(setting_rows(loop, setting, width)))
         print()
-    print("corner    loop   least phase margin   least gain margin    settings that do not cross 0 dB")
+    print(f"corner    {'loop':{width}} least phase margin   least gain margin    settings that do not cross 0 dB")
     for corner, loops in found.items():
         for loop, settings in loops.items():
             worst = loopgain.worst(settings)
             phase = f"{worst['pm_deg']:.1f} deg at {worst['pm_y']:+.3f}" if "pm_deg" in worst else "none"
             gain = f"{worst['gm_db']:.1f} dB at {worst['gm_y']:+.3f}" if "gm_db" in worst else "none"
             missed = ", ".join(f"{setting.y:+.3f}" for setting in settings if not setting.crosses)
-            print(f"{corner:9} {loop:6} {phase:20} {gain:20} {missed or '-'}")
+            print(f"{corner:9} {loop:{width}} {phase:20} {gain:20} {missed or '-'}")
     return 0
 
 

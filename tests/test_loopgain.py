@@ -411,6 +411,18 @@ def test_loop_command_table(monkeypatch, capsys):
     ]
 
 
+def test_loop_command_table_widens_for_a_long_loop_name(monkeypatch, capsys):
+    found = {"tt": {"cmfb": [crossing(0.0, 64.1, 18.1)], "reference": [crossing(0.0, 66.4, 18.3)]}}
+    monkeypatch.setattr(bench, "loop", lambda *arguments: found)
+    assert cli.main(["loop", "post", "--corner", "tt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "reference +0.000  1              66.4               18.3 at 3 MHz" in lines
+    assert lines[-2:] == [
+        "tt        cmfb      64.1 deg at +0.000   18.1 dB at +0.000    -",
+        "tt        reference 66.4 deg at +0.000   18.3 dB at +0.000    -",
+    ]
+
+
 def peaking(frequencies, response):
     """(largest gain over the gain at the lowest frequency in dB, its frequency)."""
     gains = [20 * math.log10(abs(value)) for value in response]

@@ -1,0 +1,379 @@
+Post amplifier
+==============
+
+``vga_post`` is stage 3 of the VGA, a fixed-gain amplifier of about 8 dB that drives the load of 1 pF from each output to ``VSS``. A source-degenerated NMOS gain stage drives two NMOS source followers, and the followers carry the load, so the gain stage's signal current and its input devices stay small.
+
+Circuit
+-------
+
+The input pair ``M1A``/``M1B`` (``nfet_01v8``) has one tail at each source, ``MTA`` and ``MTB``. Strips of ``res_high_po`` between the two sources degenerate it, and a MIM capacitor ``CDG`` across the same two nodes bypasses the degeneration above a few hundred megahertz. The zero that it adds sits near the pole of the gain stage's outputs ``XN``/``XP`` and widens the bandwidth without peaking. Each gain-stage output has a ``res_high_po`` load ``RLA``/``RLB`` to VDD beside a PMOS current source ``MPA``/``MPB`` that carries the rest of the tail current.
+
+The followers ``MFA``/``MFB`` (``nfet_01v8_lvt``, bulk on ``VSS``) take ``XN``/``XP`` to ``OUTN``/``OUTP``, with sinks ``MSA``/``MSB``. ``OUTP`` rises with ``INP``.
+
+Two MIM capacitors ``CNA``/``CNB`` cross from each input to the gain-stage output of the same phase (``INP`` to ``XP``), as the thesis's stage 3 does with its cross-coupled devices ("Design of a Variable Gain Amplifier for an Ultra Wideband Receiver", Chapter II, section A.3, and Chapter III, section A.4). Each cancels most of the Miller part of the input pair's gate-drain capacitance and of the wiring between input and gain-stage output.
+
+Every tail and sink mirrors the diode ``MND``. Its current is set inside the cell from the ``VREF`` pin: an error amplifier (``MEA``/``MEB``, ``pfet_01v8_lvt``, with the mirror load ``MLA``/``MLB``) compares the top of ``RRF`` with ``VREF`` and drives ``NRF``, the gate of the pass device ``MPR`` that feeds ``RRF`` and of ``MPC``, three times its width, that feeds ``MND``. The tails therefore follow 1/R of the ``res_high_po`` corner, as the architecture asks (Bias and references). ``CRF`` at ``NRF`` is the loop's compensation. The error amplifier's tail is a PMOS copy of ``IB``.
+
+The CMFB senses the mean of the gain stage's level and the output level: four 20 µm ``res_high_po`` resistors join ``XN``, ``XP``, ``OUTN`` and ``OUTP`` at ``SX``. Its amplifier (``MCA``/``MCB``, ``nfet_01v8_lvt``, with the mirror load ``MCL``/``MCM`` and the tail ``MCT`` from ``IB``) compares ``SX`` with ``VOCM`` and drives ``NCM``, the gates of the PMOS sources. Its compensation ``CCM`` sits at ``NCM`` and none sits across the sense resistors, which would load the outputs. Because ``SX`` is the mean, the gain stage's level sits half a follower VGS above ``VOCM`` and the output half a VGS below, and over the corners each moves by half the VGS spread.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.8 V and ground, ``VSS`` is the substrate
+   * - ``INP``, ``INN``
+     - input
+     - differential input at the stage common mode, 1.2 V
+   * - ``OUTP``, ``OUTN``
+     - output
+     - differential output, in phase with the input, common mode about 0.6 V
+   * - ``VREF``
+     - input
+     - tail reference voltage, 0.22 V, forced across ``RRF``
+   * - ``VOCM``
+     - input
+     - CMFB reference, 0.89 V, the mean of the gain stage's level and the output level
+   * - ``IB``
+     - input current
+     - amplifier bias, 10 µA at 27 °C, proportional to absolute temperature
+
+Choice of topology
+------------------
+
+Two topologies were measured on the schematic at the five corners, each with its own tails, tail reference and CMFB, on this project's benches ``post_ac``, ``post_hd3`` and ``post_loop``. Each was sized for the rows by a separate run before the choice, from the feasibility sizings of the architecture (Linearity).
+
+- Active inductive load (thesis Chapter III, section A.4): an ``nfet_01v8`` 28/0.15 pair at 1.0 to 1.3 mA per side over the corners with eleven 0.55 µm degeneration strips (about 137 Ω), ``pfet_01v8`` 7/0.15 loads whose gates follow the outputs through ``nfet_01v8_lvt`` 10/0.15 followers and 55 µm resistors, PMOS 100/0.5 sources beside them on the CMFB, output at 1.0 V.
+- Follower output stage: the circuit above before its review, with 280/0.35 PMOS sources, 160/0.15 followers at 0.45 mA, no degeneration capacitor and no neutralisers, output at 0.6 V.
+
+.. list-table:: Schematic figures of the two topologies
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB), inductive / follower
+     - Bandwidth (MHz)
+     - Input capacitance (fF)
+     - HD3 (dBc)
+     - Supply (mA)
+     - CMFB phase margin (deg)
+   * - tt
+     - 8.51 / 8.32
+     - 437 / 450
+     - 40.5 / 48.0
+     - -74.3 / -52.0
+     - 2.32 / 2.38
+     - 59.7 / 70.0
+   * - ss_cold
+     - 9.11 / 8.17
+     - 418 / 432
+     - 38.9 / 45.2
+     - -54.5 / -51.8
+     - 2.10 / 2.25
+     - 59.0 / 68.7
+   * - ss_hot
+     - 8.44 / 8.25
+     - 370 / 364
+     - 36.0 / 43.8
+     - -52.9 / -49.7
+     - 2.05 / 2.12
+     - 58.6 / 68.8
+   * - ff_cold
+     - 9.21 / 7.98
+     - 509 / 559
+     - 45.2 / 51.9
+     - -54.5 / -54.0
+     - 2.65 / 2.66
+     - 63.5 / 71.2
+   * - ff_hot
+     - 7.86 / 8.02
+     - 423 / 469
+     - 41.2 / 51.1
+     - -55.2 / -49.6
+     - 2.50 / 2.53
+     - 55.1 / 71.8
+
+Both met every row on the schematic. The inductive load had more HD3 margin and less input capacitance, but its gain spread by 1.35 dB within the 2 dB window, against 0.34 dB for the followers, and its CMFB kept 11.6 dB of gain margin at ss_cold against at least 17.6 dB. A first layout of the inductive load, with two-finger loads and followers for its common-centroid rows, drawn with the same library and extracted by ``signoff sim`` before the choice (not kept), peaked by 2.8 to 4.2 dB, presented 60.5 fF at ff_cold and gave 7.39 dB at ff_hot, because the wiring at the outputs raises the Q of the active inductor. The follower output stage has no inductive node, so it was chosen. Its first layout lost a third of its bandwidth (243 MHz at ss_hot) and presented 63.0 fF at ff_cold, which the degeneration capacitor and the neutralisers mended.
+
+Output common mode
+------------------
+
+The output common mode is 0.6 V, the bottom of the window that the architecture allows (DC plan, Post amplifier). Above the gain stage, the PMOS sources need their VDSAT plus the 0.275 V peak swing of the gain stage's outputs, and at ss_cold the sources' drain sits 0.56 V below VDD with a VDSAT of 0.13 V. A higher output needs a higher gain-stage level at ss_cold. In the follower topology's sizing runs, HD3 at ss_cold fell from -49.7 dBc with the gain stage at 1.253 V to -45.0 dBc at 1.305 V, and holding it at 1.22 V instead of 1.19 V cost 1.1 to 1.3 dB at the hot corners. The input pair is not the limit at ff_hot, where its drain keeps 0.80 V above its source at rest.
+
+The followers' VGS runs from 0.48 V at ff_hot to 0.70 V at ss_cold. Holding the gain stage's level alone would put the output 102 to 110 mV from its level at ss_cold and ff_hot, and holding the output alone moves the gain stage by the whole spread (finding 24 of the architecture's review), so the CMFB holds the mean.
+
+.. list-table:: Operating point on the schematic (``tanvo sim post`` deck with the ``post_ac`` sources)
+   :header-rows: 1
+
+   * - Corner
+     - Gain-stage level (V)
+     - Output level (V)
+     - Follower VGS (V)
+     - ``VR`` (mV)
+   * - tt
+     - 1.195
+     - 0.587
+     - 0.608
+     - 219.0
+   * - ss_cold
+     - 1.242
+     - 0.538
+     - 0.704
+     - 216.6
+   * - ss_hot
+     - 1.196
+     - 0.588
+     - 0.608
+     - 223.0
+   * - ff_cold
+     - 1.172
+     - 0.607
+     - 0.565
+     - 217.2
+   * - ff_hot
+     - 1.131
+     - 0.652
+     - 0.479
+     - 229.4
+
+``VR``, the top of ``RRF``, misses ``VREF`` by -1.5% to +4.3%, a systematic offset of the error amplifier from the unequal drain voltages of its pair. The tails still follow 1/R.
+
+Sizes
+-----
+
+All sizes are in ``design/sizes.toml``, and ``cells/vga_post.spice`` is written from it by ``tanvo netlist``. The scalar ``degeneration_strips`` gives the number of degeneration strips, which the writer numbers ``RD1`` upwards. Currents are at tt on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W / L (µm), fingers
+     - Job
+   * - ``M1A``, ``M1B``
+     - ``nfet_01v8``
+     - 36 / 0.18, 4
+     - input pair, 715 µA each
+   * - ``MTA``, ``MTB``
+     - ``nfet_01v8``
+     - 78 / 0.5, 39
+     - tails, 13 times ``MND``
+   * - ``RD1``, ``RD2``
+     - ``res_high_po_0p35``
+     - l = 0.85
+     - degeneration, two strips in parallel, about 0.9 kΩ
+   * - ``CDG``
+     - ``cap_mim_m3_1``
+     - 13 × 13
+     - degeneration capacitor
+   * - ``CNA``, ``CNB``
+     - ``cap_mim_m3_1``
+     - 2.6 × 2.6
+     - neutralisers
+   * - ``RLA``, ``RLB``
+     - ``res_high_po_0p35``
+     - l = 2
+     - loads, about 2.95 kΩ
+   * - ``MPA``, ``MPB``
+     - ``pfet_01v8``
+     - 240 / 0.35, 48
+     - current sources, 524 µA each
+   * - ``MFA``, ``MFB``
+     - ``nfet_01v8_lvt``
+     - 120 / 0.15, 6
+     - followers, 333 µA each
+   * - ``MSA``, ``MSB``
+     - ``nfet_01v8``
+     - 36 / 0.5, 18
+     - follower sinks, 6 times ``MND``
+   * - ``RRF``
+     - ``res_high_po_0p35``
+     - l = 10
+     - tail reference resistor, about 11 kΩ, 20 µA
+   * - ``MPR``, ``MPC``
+     - ``pfet_01v8``
+     - 6 / 1, 1 and 18 / 1, 3
+     - pass device and its copy into ``MND``
+   * - ``MND``
+     - ``nfet_01v8``
+     - 6 / 0.5, 3
+     - tail diode, 60 µA
+   * - ``MEA``, ``MEB``
+     - ``pfet_01v8_lvt``
+     - 8 / 2, 2
+     - reference amplifier pair
+   * - ``MLA``, ``MLB``
+     - ``nfet_01v8_lvt``
+     - 8 / 2, 2
+     - reference amplifier load
+   * - ``CRF``
+     - ``cap_mim_m3_1``
+     - 8 × 8
+     - reference loop compensation at ``NRF``
+   * - ``MIB``, ``MIT``, ``MPD``, ``MPE``
+     - ``nfet_01v8``, ``pfet_01v8``
+     - 2 / 1 and 4 / 1, 1
+     - ``IB`` diode and its copy into the reference amplifier's tail, 10 µA
+   * - ``MCT``
+     - ``nfet_01v8``
+     - 2 / 1, 1
+     - CMFB amplifier tail, 10 µA
+   * - ``MCA``, ``MCB``
+     - ``nfet_01v8_lvt``
+     - 4 / 0.5, 1
+     - CMFB amplifier pair
+   * - ``MCL``, ``MCM``
+     - ``pfet_01v8``
+     - 2 / 0.5, 1
+     - CMFB amplifier load
+   * - ``RSA`` to ``RSD``
+     - ``res_high_po_0p35``
+     - l = 20
+     - CMFB sense, about 21 kΩ each
+   * - ``CCM``
+     - ``cap_mim_m3_1``
+     - 10 × 10
+     - CMFB compensation at ``NCM``
+
+The sizes moved from the reviewed schematic after its review and its first extraction. The reference amplifier went from 2/2 to 8/2 and the tail diode from one finger to three, which cut the supply's spread under mismatch by half, and ``CRF`` restored the reference loop's margin that the larger devices took. The followers carry a quarter less, the PMOS sources went from 280 to 240 µm in 48 fingers, and ``CDG`` and the neutralisers were added, for the bandwidth and the input capacitance after extraction.
+
+Benches
+-------
+
+Every bench drives the inputs at 1.2 V through a copy of stage 1's output impedance at its highest setting: a Norton source with 1.65 kΩ in series with 260 nH, and 150 fF across both, on each side. The network was fitted to the stage-1 schematic at tt from 1 MHz to 3 GHz, with the input of its load stage taken out. ``VREF``, ``VOCM`` and ``IB`` come from ideal sources.
+
+- ``post_ac`` gives the supply current and the output level at the operating point, the gain at 1 MHz and the -3 dB bandwidth from the input pins to the differential output, the peaking, and the input capacitance per side at 300 MHz from the admittance of one input under the differential drive.
+- ``post_hd3`` scales a 20 MHz tone from the small-signal gain, then twice from the fundamental of a transient, to 1.01 Vpp at the output, so that the swing row is met by a converged run and HD3 is read at no less than 1.00 Vpp. Each transient runs four periods in 50 ps steps, and the fundamental and third harmonic are read over the last period. The tone is capped at 1 V peak, so a stage that clips ends the search with its swing below the row.
+- ``post_loop`` (run as the command ``python3 -m tanvo.loopgain post``) cuts ``NCM`` and ``NRF`` and gives the return ratio of each loop by Middlebrook's double injection, as stage 1's loop bench does.
+- ``post_cin_hand`` is run by ``tanvo sim post`` on the schematic only, since it names devices.
+
+Tests on a behavioural stand-in with a known pole, Miller capacitance, third-order term and clip hold the ac and hd3 benches.
+
+Input capacitance by hand
+-------------------------
+
+``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the hand value is 25.8 fF against 26.3 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.61 and Ad = Ax = 2.98. A test holds the two within 15%. Without the neutralisers the hand value would be 55.7 fF. After extraction the figure is 15 to 21 fF higher, mostly the wiring of ``INP``/``INN``.
+
+Results after extraction
+------------------------
+
+Every row at every corner, from ``signoff run signoff/vga.toml`` at commit fdb9526 on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Gain at 1 MHz (dB)
+     - 7.5 to 9.5
+     - 8.34
+     - 8.23
+     - 8.26
+     - 7.99
+     - 8.03
+   * - Bandwidth (MHz)
+     - at least 320
+     - 524
+     - 605
+     - 407
+     - 661
+     - 475
+   * - Peaking (dB)
+     - at most 1
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Input capacitance (fF)
+     - at most 60
+     - 48.3
+     - 41.6
+     - 43.2
+     - 54.4
+     - 54.8
+   * - HD3 at 1.01 Vpp (dBc)
+     - -47 or better
+     - -51.3
+     - -51.1
+     - -49.2
+     - -53.2
+     - -49.3
+   * - Output swing (Vpp)
+     - at least 1.0
+     - 1.01
+     - 1.01
+     - 1.01
+     - 1.01
+     - 1.01
+   * - Output level from 0.6 V (mV)
+     - at most 100
+     - 11.3
+     - 60.4
+     - 9.9
+     - 9.1
+     - 54.1
+   * - Supply (mA)
+     - at most 2.88
+     - 2.06
+     - 1.88
+     - 1.83
+     - 2.36
+     - 2.36
+   * - CMFB phase margin (deg)
+     - at least 45
+     - 60.8
+     - 59.3
+     - 58.3
+     - 64.1
+     - 63.1
+   * - CMFB gain margin (dB)
+     - at least 10
+     - 15.4
+     - 15.1
+     - 14.0
+     - 17.1
+     - 16.0
+   * - Reference phase margin (deg)
+     - at least 45
+     - 64.3
+     - 62.3
+     - 65.9
+     - 64.1
+     - 72.0
+   * - Reference gain margin (dB)
+     - at least 10
+     - 16.7
+     - 17.2
+     - 16.6
+     - 17.4
+     - 17.2
+
+The rows ``post_gain_mismatch`` and ``post_supply_mismatch`` in the same run gave 7.62 to 8.33 dB and 2.30 to 2.57 mA over their 10 samples at ff_cold.
+
+Over 20 samples at ff_cold (``signoff sim signoff/vga.toml post_ac --corner ff_cold --samples 20``) the gain ran from 7.62 to 8.33 dB (σ = 0.21 dB), the supply from 2.28 to 2.60 mA (σ = 0.087 mA) and the output level within 20.1 mV of 0.6 V.
+
+The split
+---------
+
+The measured window of 7.99 to 8.34 dB after extraction keeps the architecture's split (Budgets, Gain). At the lowest code the two stages must bring the chain to 0 dB with the post amplifier at its highest, 8.34 dB, so each needs -4.2 dB or less against its -5.0 dB row. At the highest code they must reach 40 dB with the post amplifier at 7.99 dB, so each needs 16.0 dB or more against its 16.5 dB row. The input capacitance of at most 54.8 fF stays within the 60 fF that stage 2's bandwidth budget assumes, and the supply of at most 2.36 mA leaves 0.52 mA of the post amplifier's 2.88 mA.
+
+Layout
+------
+
+``layout/vga_post.tcl`` draws the cell with the library of ``layout/lib.tcl``. The input pair (``M1A M1B M1B M1A``), the followers and the PMOS sources are common-centroid rows with a dummy at each end, and the sinks are a common-centroid pair of lines. Every transistor and resistor group sits in its own guard ring. The gain stage's loads, sources and sense resistors face the input pair, the followers and their sinks across one channel, so ``XN`` and ``XP`` stay short, and the input pair sits near the left edge, where the ``INP`` and ``INN`` pins are. The cell measures 130.6 × 95.9 µm.
+
+Open points
+-----------
+
+The review's cases P1, P2 and P5 stand (see the design review). At 1.71 V HD3 falls to -40.3 dBc at ss_cold on the schematic, because the CMFB holds the gain stage's level and the supply drop comes off the PMOS sources. ``VOCM`` must come from a reference that does not follow VDD. An input common mode 50 mV high leaves HD3 at -46.8 dBc at ff_hot. The supply crossings belong to the crossings study, which is pending.

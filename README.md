@@ -1,10 +1,10 @@
 # Tanvo
 
-Tanvo sizes a fully differential three-stage variable-gain amplifier (VGA) on SKY130 and proves the result. The design is in [doc/](doc/), starting with the variable-gain stage [doc/stage1.rst](doc/stage1.rst). The tool is the Python package `tanvo`: it writes the schematic netlists from `design/sizes.toml`, runs the benches on them in ngspice, and fits the gain law. Each cell is drawn by a Magic Tcl script in `layout/` from its netlist.
+Tanvo sizes a fully differential three-stage variable-gain amplifier (VGA) on SKY130 and proves the result. The design is in [doc/](doc/): the variable-gain stage [doc/stage1.rst](doc/stage1.rst), the post amplifier [doc/post.rst](doc/post.rst) and the design review [doc/design_review.rst](doc/design_review.rst). The tool is the Python package `tanvo`: it writes the schematic netlists from `design/sizes.toml`, runs the benches on them in ngspice, and fits the gain law. Each cell is drawn by a Magic Tcl script in `layout/` from its netlist.
 
 ## Set-up
 
-On a machine with the tools below, two commands do all the set-up. The first installs the package and runs the main job, which builds every netlist and layout and then simulates stage 1 at tt and prints its figures:
+On a machine with the tools below, two commands do all the set-up. The first installs the package and runs the main job, which builds every netlist and layout and then simulates stage 1 and the post amplifier at tt and prints their figures:
 
     make setup main
 
@@ -47,9 +47,9 @@ The second runs the tests:
 |---|---|
 | `tanvo netlist [--check]` | writes `cells/*.spice` from the sizes file, or compares them with it |
 | `tanvo sizes check` | reads and checks the sizes file |
-| `tanvo sim stage1 [--corner C] [--param NAME=VALUE] [--bench B] [--samples N]` | runs the stage-1 benches on the schematic, or N mismatch samples of them printed as their spread |
+| `tanvo sim BLOCK [--corner C] [--param NAME=VALUE] [--bench B] [--samples N]` | runs the benches of `stage1` or `post` on the schematic, or N mismatch samples of them printed as their spread |
 | `tanvo law stage1` | gain against the control input y at 21 settings and every corner, with its span and its distance from a straight line |
-| `tanvo loop stage1 [--corner C] [--workers N]` | phase and gain margins of the stage-1 level and share loops at 11 settings of y and every corner, each loop cut at its amplifier output |
+| `tanvo loop BLOCK [--corner C] [--workers N]` | phase and gain margins of each loop at every corner, cut at its amplifier output: the stage-1 level and share loops at 11 settings of y, the post amplifier's CMFB and tail-reference loops |
 | `make layouts` | draws every cell into `build/gds/` |
 | `make signoff` | builds, then runs the sign-off |
 
