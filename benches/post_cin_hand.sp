@@ -1,4 +1,4 @@
-* post amplifier: input capacitance by hand from one input device's capacitances and the gains around it, against the admittance
+* post amplifier: input capacitance from one input device's capacitances and the gains around it, against the admittance
 .include post_bench.inc
 vsig sig 0 dc 0 ac 1
 

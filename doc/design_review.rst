@@ -265,7 +265,7 @@ One reviewer, given the architecture, findings 3, 10, 12, 15 and 18 to 24 and th
    * - P3
      - Under mismatch the supply spread by σ = 0.20 mA at ff_cold, and 5 of 20 samples exceeded 2.88 mA. The reference amplifier (2/2 devices) gave ``VR`` a σ of 12 mV, and the tail diode was one 2 µm finger.
      - degrades the supply row
-     - Mended. The reference amplifier's devices are 8/2 in two fingers, the tail diode has three fingers fed from a copy three times the pass device, and the followers carry a quarter less. Over 20 samples at ff_cold after extraction the supply runs from 2.28 to 2.60 mA (σ = 0.087 mA). Rows ``post_supply`` and ``post_supply_mismatch``. The crossed corner ss with low passives, 2.94 mA on the reviewed schematic, is not run again.
+     - Mended. The reference amplifier's devices are 8/2 in two fingers, the tail diode has three fingers fed from a copy three times the pass device, and the followers carry a quarter less. Over 20 samples at ff_cold after extraction the supply runs from 2.28 to 2.60 mA (σ = 0.087 mA). Rows ``post_supply`` and ``post_supply_mismatch``. The crossed corner ss with low passives, 2.94 mA on the schematic given to the reviewer, is not run again.
    * - P4
      - Mismatch and a 1.71 V supply together took the gain to 7.44 dB at ff_cold (one seed of 20).
      - degrades the gain window
@@ -275,4 +275,4 @@ One reviewer, given the architecture, findings 3, 10, 12, 15 and 18 to 24 and th
      - degrades HD3
      - Open. On the cell as built, schematic, it is -46.8 dBc at ff_hot and -47.1 dBc at ss_hot. The stage common mode is held within 50 mV by stage 2's output common-mode row, so this is the edge of the window that stage 2 must keep.
 
-The reviewer found the following held on the reviewed schematic: the swing (±0.92 V of differential output at ss_cold), the supply at ±5% apart from HD3, the input common mode at 1.15 V, the crossed corners sf and fs at 1.8 V, the loop margins at 1.71 and 1.89 V and at the crossed corners, steps of ``VOCM`` (2.4 to 3.6% overshoot), start-up from a VDD ramp at every corner with no second operating point, and HD3 under mismatch at 1.8 V. The reviewer did not run the extracted netlist, a stage-2 driver, noise or PSRR.
+The reviewer found the following held on the schematic given to the reviewer: the swing (±0.92 V of differential output at ss_cold), the supply at ±5% apart from HD3, the input common mode at 1.15 V, the crossed corners sf and fs at 1.8 V, the loop margins at 1.71 and 1.89 V and at the crossed corners, steps of ``VOCM`` (2.4 to 3.6% overshoot), start-up from a VDD ramp at every corner with no second operating point, and HD3 under mismatch at 1.8 V. The reviewer did not run the extracted netlist, a stage-2 driver, noise or PSRR.

@@ -240,7 +240,7 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_post.spice`` is written 
      - 10 × 10
      - CMFB compensation at ``NCM``
 
-The sizes moved from the reviewed schematic after its review and its first extraction. The reference amplifier went from 2/2 to 8/2 and the tail diode from one finger to three, which cut the supply's spread under mismatch by half, and ``CRF`` restored the reference loop's margin that the larger devices took. The followers carry a quarter less, the PMOS sources went from 280 to 240 µm in 48 fingers, and ``CDG`` and the neutralisers were added, for the bandwidth and the input capacitance after extraction.
+The sizes moved from the schematic given to the reviewer after its review and its first extraction. The reference amplifier went from 2/2 to 8/2 and the tail diode from one finger to three, which cut the supply's spread under mismatch by half, and ``CRF`` restored the reference loop's margin that the larger devices took. The followers carry a quarter less, the PMOS sources went from 280 to 240 µm in 48 fingers, and ``CDG`` and the neutralisers were added, for the bandwidth and the input capacitance after extraction.
 
 Benches
 -------
@@ -254,8 +254,8 @@ Every bench drives the inputs at 1.2 V through a copy of stage 1's output impeda
 
 Tests on a behavioural stand-in with a known pole, Miller capacitance, third-order term and clip hold the ac and hd3 benches.
 
-Input capacitance by hand
--------------------------
+Input capacitance from the device capacitances
+----------------------------------------------
 
 ``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the hand value is 25.8 fF against 26.3 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.61 and Ad = Ax = 2.98. A test holds the two within 15%. Without the neutralisers the hand value would be 55.7 fF. After extraction the figure is 15 to 21 fF higher, mostly the wiring of ``INP``/``INN``.
 
