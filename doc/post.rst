@@ -257,7 +257,7 @@ Tests on a behavioural stand-in with a known pole, Miller capacitance, third-ord
 Input capacitance from the device capacitances
 ----------------------------------------------
 
-``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the hand value is 25.8 fF against 26.3 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.61 and Ad = Ax = 2.98. A test holds the two within 15%. Without the neutralisers the hand value would be 55.7 fF. After extraction the figure is 15 to 21 fF higher, mostly the wiring of ``INP``/``INN``.
+``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the formula gives 25.8 fF against 26.3 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.61 and Ad = Ax = 2.98. A test holds the two within 15%. Without the neutralisers the formula gives 55.7 fF. After extraction the figure is 21 to 24 fF higher than on the schematic, mostly the wiring of ``INP`` and ``INN``.
 
 Results after extraction
 ------------------------
