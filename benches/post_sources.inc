@@ -12,7 +12,7 @@ bib vddb ib i={ib0}*(temper+273.15)/300.15
 
 * Stage 1 at its highest setting drives the input as a Norton source. Its output impedance per side,
 * 1.65 kohm in series with 260 nH and 150 fF across both, was fitted to the tt schematic from 1 MHz to
-* 3 GHz with its load stage's input taken out, so the open-circuit input is the voltage on sig.
+* 3 GHz, less the 54 fF per side that its load stage presents, so the open-circuit input is the voltage on sig.
 .param rdrive=1650 ldrive=260n cdrive=150f
 gdp vcmb inp sig 0 {0.5/rdrive}
 gdn vcmb inn sig 0 {-0.5/rdrive}

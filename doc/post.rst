@@ -10,7 +10,7 @@ The input pair ``M1A``/``M1B`` (``nfet_01v8``) has one tail at each source, ``MT
 
 The followers ``MFA``/``MFB`` (``nfet_01v8_lvt``, bulk on ``VSS``) take ``XN``/``XP`` to ``OUTN``/``OUTP``, with sinks ``MSA``/``MSB``. ``OUTP`` rises with ``INP``.
 
-Two MIM capacitors ``CNA``/``CNB`` cross from each input to the gain-stage output of the same phase (``INP`` to ``XP``), as the thesis's stage 3 does with its cross-coupled devices ("Design of a Variable Gain Amplifier for an Ultra Wideband Receiver", Chapter II, section A.3, and Chapter III, section A.4). Each cancels most of the Miller part of the input pair's gate-drain capacitance and of the wiring between input and gain-stage output.
+Two MIM capacitors ``CNA``/``CNB`` cross from each input to the gain-stage output of the same phase (``INP`` to ``XP``), as the thesis's stage 3 does with its cross-coupled devices ("Design of a Variable Gain Amplifier for an Ultra Wideband Receiver", Chapter II, section A.3, and Chapter III, section A.4). Each cancels the Miller part of the input pair's gate-drain capacitance and part of that of the wiring between the inputs and the gain-stage outputs.
 
 Every tail and sink mirrors the diode ``MND``. Its current is set inside the cell from the ``VREF`` pin: an error amplifier (``MEA``/``MEB``, ``pfet_01v8_lvt``, with the mirror load ``MLA``/``MLB``) compares the top of ``RRF`` with ``VREF`` and drives ``NRF``, the gate of the pass device ``MPR`` that feeds ``RRF`` and of ``MPC``, three times its width, that feeds ``MND``. The tails therefore follow 1/R of the ``res_high_po`` corner, as the architecture asks (Bias and references). ``CRF`` at ``NRF`` is the loop's compensation. The error amplifier's tail is a PMOS copy of ``IB``.
 
@@ -245,7 +245,7 @@ The sizes moved from the schematic given to the reviewer after its review and it
 Benches
 -------
 
-Every bench drives the inputs at 1.2 V through a copy of stage 1's output impedance at its highest setting: a Norton source with 1.65 kΩ in series with 260 nH, and 150 fF across both, on each side. The network was fitted to the stage-1 schematic at tt from 1 MHz to 3 GHz, with the input of its load stage taken out. ``VREF``, ``VOCM`` and ``IB`` come from ideal sources.
+Every bench drives the inputs at 1.2 V through a copy of stage 1's output impedance at its highest setting: a Norton source with 1.65 kΩ in series with 260 nH, and 150 fF across both, on each side. The network was fitted to the stage-1 schematic at tt from 1 MHz to 3 GHz, less the 54 fF per side that the architecture gives for the load stage's input (Budgets, Bandwidth). ``VREF``, ``VOCM`` and ``IB`` come from ideal sources.
 
 - ``post_ac`` gives the supply current and the output level at the operating point, the gain at 1 MHz and the -3 dB bandwidth from the input pins to the differential output, the peaking, and the input capacitance per side at 300 MHz from the admittance of one input under the differential drive.
 - ``post_hd3`` scales a 20 MHz tone from the small-signal gain, then twice from the fundamental of a transient, to 1.01 Vpp at the output, so that the swing row is met by a converged run and HD3 is read at no less than 1.00 Vpp. Each transient runs four periods in 50 ps steps, and the fundamental and third harmonic are read over the last period. The tone is capped at 1 V peak, so a stage that clips ends the search with its swing below the row.

@@ -55,4 +55,4 @@ The second runs the tests:
 
 ## Sign-off time on two cores
 
-At commit 1345694, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 29 min 11 s, of which the benches on the extracted netlist (five corners and twenty mismatch samples) took 1701 s. At commit 5f46ba7, before the loop-gain, code-step and VCM-step benches and the mismatch samples at ss_cold, it took 15 min 48 s.
+At commit 29fa9a0, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 33 min 17 s, of which the benches on the extracted netlists of stage 1 and the post amplifier (five corners and forty mismatch samples) took 1952 s. At commit 1345694, with stage 1 alone and twenty mismatch samples, it took 29 min 11 s. At commit 5f46ba7, before the loop-gain, code-step and VCM-step benches and the mismatch samples at ss_cold, it took 15 min 48 s.
