@@ -26,8 +26,8 @@ XMCA CD SX TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=
 XMCB NCM VOCM TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCL CD CD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCM NCM CD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRD1 SA SB VSS sky130_fd_pr__res_high_po_0p35 l=0.85
-XRD2 SA SB VSS sky130_fd_pr__res_high_po_0p35 l=0.85
+XRD1 SA SB VSS sky130_fd_pr__res_high_po_0p35 l=0.65
+XRD2 SA SB VSS sky130_fd_pr__res_high_po_0p35 l=0.65
 XRLA VDD XN VSS sky130_fd_pr__res_high_po_0p35 l=2
 XRLB VDD XP VSS sky130_fd_pr__res_high_po_0p35 l=2
 XRRF VR VSS VSS sky130_fd_pr__res_high_po_0p35 l=10

@@ -13,7 +13,7 @@ namespace eval layout {
     variable track_gap 120
     variable channel_margin 140
     variable spine_pitch 120
-    variable supply_width 200
+    variable supply_width 600
     variable rail_width 120
     variable rail_via_pitch 600
     variable well_margin 40
@@ -43,6 +43,7 @@ namespace eval layout {
     variable scratch {}
     variable generated {}
     variable pieces_drawn {}
+    variable net_points {}
     variable shapes_of
     array set entries {}
     array set options {}
@@ -1443,6 +1444,7 @@ proc layout::draw_stubs {landed} {
 
 proc layout::draw_channels {channels tops spine landed total} {
     variable supplies
+    variable net_points
     variable track_width
     variable supply_width
     variable rail_width
@@ -1458,6 +1460,7 @@ proc layout::draw_channels {channels tops spine landed total} {
             lassign $span x0 x1
             set ty [expr {$top - [dict get $planned ys $net]}]
             rect m3 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
+            if {![dict exists $net_points $net]} {dict set net_points $net [list [expr {($x0 + $x1) / 2}] $ty]}
         }
 
         # supply rails
@@ -1569,6 +1572,20 @@ proc layout::draw {} {
     return [list $total $height]
 }
 
+# The extraction labels each inner net at one point of its metal3 track, so that
+# its resistance network keeps the schematic's name. The GDS carries no such labels.
+proc layout::write_net_points {path} {
+    variable net_points
+    variable ports
+    set handle [open $path w]
+    dict for {net point} $net_points {
+        if {$net in $ports} continue
+        lassign $point x y
+        puts $handle [format "%s metal3 %.3f %.3f" $net [expr {$x / 200.0}] [expr {$y / 200.0}]]
+    }
+    close $handle
+}
+
 # Magic ends a batch run with status 0 after an error, so errors are caught,
 # printed and turned into exit status 1, with no GDS left behind.
 proc layout::run {name netlist_path gds body} {
@@ -1576,7 +1593,7 @@ proc layout::run {name netlist_path gds body} {
     variable supplies
     set cell $name
     if {[catch {
-        file delete -force $gds
+        file delete -force $gds [file rootname $gds].nets
         units internal
         snap internal
         open_cell $name
@@ -1586,6 +1603,7 @@ proc layout::run {name netlist_path gds body} {
         lassign [draw] width height
         file mkdir [file dirname $gds]
         gds write $gds
+        write_net_points [file rootname $gds].nets
         puts [format "%s: %.3f x %.3f um" $name [expr {$width / 200.0}] [expr {$height / 200.0}]]
     } message]} {
         puts stderr "$name: $message"

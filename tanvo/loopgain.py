@@ -80,13 +80,24 @@ def terminals(words):
     return None, words[1:1 + NODES.get(letter, 2)]
 
 
+def piece_of(node, nets):
+    """The cut net that node belongs to, as itself or as one of its extracted pieces NET__*, or None."""
+    lowered = node.lower()
+    if lowered in nets:
+        return lowered
+    head, separator, _ = lowered.partition("__")
+    return head if separator and head in nets else None
+
+
 def split(text, cell, nets):
     """A copy of subcircuit cell, named cell_loop, with each net cut into a driver side and a load side.
 
     The drains and sources of the transistors on a net go to its driver side,
     and their gates and bulks and every passive or parasitic element to its
     load side. Each net adds the ports NET_drive and NET_load, in the order
-    given.
+    given. Where the net was extracted with resistance, the pieces that the
+    drains and sources sit on become the load side together, which shorts the
+    wiring between those terminals and keeps the rest of the net.
     """
     name, ports, body = subcircuit(text, cell)
     if len({net.lower() for net in nets}) != len(nets):
@@ -99,7 +110,7 @@ def split(text, cell, nets):
 
     sides = {}
     for net in nets:
-        if net.lower() not in known:
+        if not any(piece_of(node, {net.lower()}) for node in known):
             raise LoopError(f"subcircuit {cell} has no net {net}")
         if net.lower() in {port.lower() for port in ports}:
             raise LoopError(f"{net} is a port of {cell}, so it cannot be split inside it")
@@ -109,14 +120,22 @@ def split(text, cell, nets):
             raise LoopError(f"subcircuit {cell} already has a net {taken[0]}")
         sides[net.lower()] = names
 
+    # pieces that carry a drain or source of the cut
+    elements = [(line, line.split()) for line in body]
+    driven = set()
+    for _, words in elements:
+        if words and words[0][0] not in "*.":
+            kind, nodes = terminals(words)
+            if kind == "mosfet":
+                driven.update(nodes[index].lower() for index in (0, 2) if piece_of(nodes[index], sides))
+
     copied, drivers, loads = [], dict.fromkeys(sides, 0), dict.fromkeys(sides, 0)
-    for line in body:
-        words = line.split()
+    for line, words in elements:
         if not words or words[0][0] in "*.":
             copied.append(line)
             continue
         kind, nodes = terminals(words)
-        on = [index for index, node in enumerate(nodes) if node.lower() in sides]
+        on = [index for index, node in enumerate(nodes) if node.lower() in driven]
         if not on:
             copied.append(line)
             continue
@@ -124,13 +143,14 @@ def split(text, cell, nets):
             what = f", an instance of {kind}," if kind else ""
             raise LoopError(f"{words[0]} on {nodes[on[0]]}{what} is neither a transistor nor a passive of the kit")
         for index in on:
-            drive, load = sides[nodes[index].lower()]
+            net = piece_of(nodes[index], sides)
+            drive, load = sides[net]
             if kind == "mosfet" and index in (0, 2):
                 words[1 + index] = drive
-                drivers[nodes[index].lower()] += 1
+                drivers[net] += 1
             else:
                 words[1 + index] = load
-                loads[nodes[index].lower()] += 1
+                loads[net] += 1
         copied.append(" ".join(words))
 
     for net in nets:

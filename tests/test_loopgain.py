@@ -224,6 +224,19 @@ def test_split_extracted_spelling():
     assert lines["C2"] == "C2 CMS te 1.2e-16"
 
 
+def test_split_extracted_with_resistance():
+    lines = cut((CASES / "extracted_rc.spice").read_text(), "NHD")
+    assert lines[".subckt"] == ".subckt level_loop VDD VSS CMS VCM IB VSRC NHD_drive NHD_load"
+    assert lines["X2"].split()[1:4] == ["te", "VCM", "NHD_drive"]
+    assert lines["X4"].split()[1] == "NHD_drive"
+
+    # the wiring stays, joined to the load side where the drains and sources were
+    assert lines["Rw0"].split()[1:3] == ["nhd", "NHD_load"]
+    assert lines["Rw2"].split()[1:3] == ["NHD_load", "NHD_load"]
+    assert lines["X5"].split()[1:4] == ["VDD", "nhd__t2", "VSRC"]
+    assert lines["Rw4"] == "Rw4 nhd__n0 nhd__t2 8" and lines["Cw1"] == "Cw1 VDD nhd 2.02e-15"
+
+
 def test_split_two_nets():
     lines = cut((CASES / "schematic.spice").read_text(), "NHD", "YE")
     assert lines[".subckt"].endswith(" VSRC NHD_drive NHD_load YE_drive YE_load")
