@@ -265,14 +265,37 @@ One reviewer, given the architecture, findings 3, 10, 12, 15 and 18 to 24 and th
    * - P3
      - Under mismatch the supply spread by σ = 0.20 mA at ff_cold, and 5 of 20 samples exceeded 2.88 mA. The reference amplifier (2/2 devices) gave ``VR`` a σ of 12 mV, and the tail diode was one 2 µm finger.
      - degrades the supply row
-     - Mended. The reference amplifier's devices are 8/2 in two fingers, the tail diode has three fingers fed from a copy three times the pass device, and the followers carry a quarter less. Over 20 samples at ff_cold after extraction the supply runs from 2.28 to 2.60 mA (σ = 0.087 mA). Rows ``post_supply`` and ``post_supply_mismatch``. The crossed corner ss with low passives, 2.94 mA on the schematic given to the reviewer, is not run again.
+     - Mended. The reference amplifier's devices are 8/2 in two fingers, the tail diode has three fingers fed from a copy three times the pass device, and the followers carry a quarter less. Over 20 samples at ff_cold after R and C extraction the supply runs from 1.86 to 2.05 mA (σ = 0.055 mA). Rows ``post_supply`` and ``post_supply_mismatch``. The crossed corner ss with low passives, 2.94 mA on the schematic given to the reviewer, is not run again.
    * - P4
      - Mismatch and a 1.71 V supply together took the gain to 7.44 dB at ff_cold (one seed of 20).
      - degrades the gain window
-     - Partly mended by P3. Over 20 samples at ff_cold and 1.8 V after extraction the gain runs from 7.62 to 8.33 dB. Row ``post_gain_mismatch``. The 1.71 V case is not run again.
+     - Partly mended by P3 and by the shorter degeneration strips. Over 20 samples at ff_cold and 1.8 V after R and C extraction the gain runs from 7.70 to 8.62 dB. Row ``post_gain_mismatch``. The 1.71 V case is not run again.
    * - P5
      - An input common mode 50 mV high leaves HD3 at -47.09 dBc at ff_hot.
      - degrades HD3
      - Open. On the cell as built, schematic, it is -46.8 dBc at ff_hot and -47.1 dBc at ss_hot. The stage common mode is held within 50 mV by stage 2's output common-mode row, so this is the edge of the window that stage 2 must keep.
 
 The reviewer found the following held on the schematic given to the reviewer: the swing (±0.92 V of differential output at ss_cold), the supply at ±5% apart from HD3, the input common mode at 1.15 V, the crossed corners sf and fs at 1.8 V, the loop margins at 1.71 and 1.89 V and at the crossed corners, steps of ``VOCM`` (2.4 to 3.6% overshoot), start-up from a VDD ramp at every corner with no second operating point, and HD3 under mismatch at 1.8 V. The reviewer did not run the extracted netlist, a stage-2 driver, noise or PSRR.
+
+R and C extraction
+------------------
+
+A review of commit 79dd113 found both drawn cells signed off on capacitance alone, where the architecture asks for Magic's R and C extraction (Verification, Sign-off and CI budget; findings 25 and 33). The sign-off's own R and C extraction of stage 1 held 23,554 resistors, and ngspice did not finish its first operating point within 30 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 46
+
+   * - #
+     - Case found
+     - Severity
+     - Status
+   * - X1
+     - Neither drawn cell is signed off on its wiring resistance.
+     - blocks sign-off
+     - Mended for the signal nets of both cells and for the post amplifier's supplies. Each cell is signed off on Magic's R and C extraction, reduced by exact star-mesh elimination of quick nodes (see Extraction). At tt the reduced netlists agree with those that keep every node within 0.03% on supply current, output level, gain and bandwidth. Stage 1's supplies are lumped: the full extraction drops 10.2 mV along ``VDD`` and 8.5 mV along ``VSS`` at tt and gives 4.3% less supply current and 2.2% less bandwidth, which stands in ``signoff/pending``. Rows that moved from capacitance alone (commit 79dd113) to the R and C sign-off run at commit f0f9b12: ``stage1_gain_high`` from 17.05 to 16.44 dB at ff_hot, now missed and pending; ``stage1_bandwidth`` from 388 to 398 MHz at ss_hot; ``stage1_gain_low`` from -2.37 to -1.99 dB at ss_cold; ``stage1_code_step_settle`` from 473 to 940 mV at ss_cold; ``stage1_level_pm`` from 55.3° to 58.7° at ss_cold; ``post_bandwidth`` from 407 to 325 MHz at ss_hot; ``post_supply`` from 2.36 to 2.03 mA at worst; ``post_input_capacitance`` from 54.8 to 56.2 fF; ``post_hd3`` from -49.2 to -48.5 dBc at worst.
+   * - X2
+     - Lumped, the post amplifier's supplies hide a rise of 24.8 mV of ``VSS`` at its tails' sources at tt, with which its supply current is 13% and its bandwidth 9% lower at tt than with the supplies lumped.
+     - degrades the bandwidth row
+     - Mended in part. The post amplifier keeps its supplies' resistance in the sign-off, its supply spines are 3 µm wide instead of 1 µm (30.8 mV before, at the earlier degeneration length), and its degeneration strips are 0.65 µm instead of 0.85 µm for the gain that the wiring took. ``post_bandwidth`` is met with 325 MHz at ss_hot against 320 MHz. The metal2 stubs from the tail and sink groups to their rails are as narrow as before.
+

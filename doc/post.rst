@@ -165,8 +165,8 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_post.spice`` is written 
      - tails, 13 times ``MND``
    * - ``RD1``, ``RD2``
      - ``res_high_po_0p35``
-     - l = 0.85
-     - degeneration, two strips in parallel, about 0.9 kΩ
+     - l = 0.65
+     - degeneration, two strips in parallel, about 0.8 kΩ
    * - ``CDG``
      - ``cap_mim_m3_1``
      - 13 × 13
@@ -240,7 +240,7 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_post.spice`` is written 
      - 10 × 10
      - CMFB compensation at ``NCM``
 
-The sizes moved from the schematic given to the reviewer after its review and its first extraction. The reference amplifier went from 2/2 to 8/2 and the tail diode from one finger to three, which cut the supply's spread under mismatch by half, and ``CRF`` restored the reference loop's margin that the larger devices took. The followers carry a quarter less, the PMOS sources went from 280 to 240 µm in 48 fingers, and ``CDG`` and the neutralisers were added, for the bandwidth and the input capacitance after extraction.
+The sizes moved from the schematic given to the reviewer after its review and its first extraction. The reference amplifier went from 2/2 to 8/2 and the tail diode from one finger to three, which cut the supply's spread under mismatch by half, and ``CRF`` restored the reference loop's margin that the larger devices took. The followers carry a quarter less, the PMOS sources went from 280 to 240 µm in 48 fingers, and ``CDG`` and the neutralisers were added, for the bandwidth and the input capacitance after extraction. The first sign-off run on the R and C extraction, with the supplies lumped, took the gain down by about 0.5 dB, to 7.45 dB at ff_cold and to 7.12 dB in one mismatch sample there, so the degeneration strips went from 0.85 µm to 0.65 µm. In the same kind of run, strips of 0.75 µm left one sample of ten at 7.46 dB.
 
 Benches
 -------
@@ -257,12 +257,12 @@ Tests on a behavioural stand-in with a known pole, Miller capacitance, third-ord
 Input capacitance from the device capacitances
 ----------------------------------------------
 
-``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the formula gives 25.8 fF against 26.3 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.61 and Ad = Ax = 2.98. A test holds the two within 15%. Without the neutralisers the formula gives 55.7 fF. After extraction the figure is 21 to 24 fF higher than on the schematic, mostly the wiring of ``INP`` and ``INN``.
+``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the formula gives 24.9 fF against 25.9 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.59 and Ad = Ax = 3.22. A test holds the two within 15%. Without the neutralisers the formula gives 58.4 fF. After extraction the figure is 22 to 29 fF higher than on the schematic (``tanvo sim post --bench post_ac``), mostly the wiring of ``INP`` and ``INN``.
 
 Results after extraction
 ------------------------
 
-Every row at every corner, from ``signoff run signoff/vga.toml`` at commit fdb9526 on the extracted netlist.
+Every row at every corner, from ``signoff run signoff/vga.toml`` at commit f0f9b12 on the R and C extraction with the supplies' resistance kept, as the document Extraction describes.
 
 .. list-table::
    :header-rows: 1
@@ -276,18 +276,18 @@ Every row at every corner, from ``signoff run signoff/vga.toml`` at commit fdb95
      - ff_hot
    * - Gain at 1 MHz (dB)
      - 7.5 to 9.5
-     - 8.34
-     - 8.23
-     - 8.26
-     - 7.99
-     - 8.03
+     - 8.55
+     - 8.49
+     - 8.50
+     - 8.15
+     - 8.19
    * - Bandwidth (MHz)
      - at least 320
-     - 524
-     - 605
-     - 407
-     - 661
-     - 475
+     - 400
+     - 436
+     - 325
+     - 481
+     - 381
    * - Peaking (dB)
      - at most 1
      - 0.00
@@ -297,18 +297,18 @@ Every row at every corner, from ``signoff run signoff/vga.toml`` at commit fdb95
      - 0.00
    * - Input capacitance (fF)
      - at most 60
-     - 48.3
-     - 41.6
-     - 43.2
-     - 54.4
-     - 54.8
+     - 50.8
+     - 45.0
+     - 47.4
+     - 55.8
+     - 56.2
    * - HD3 at 1.01 Vpp (dBc)
      - -47 or better
-     - -51.3
-     - -51.1
-     - -49.2
-     - -53.2
-     - -49.3
+     - -50.9
+     - -51.0
+     - -48.7
+     - -53.1
+     - -48.5
    * - Output swing (Vpp)
      - at least 1.0
      - 1.01
@@ -318,60 +318,60 @@ Every row at every corner, from ``signoff run signoff/vga.toml`` at commit fdb95
      - 1.01
    * - Output level from 0.6 V (mV)
      - at most 100
-     - 11.3
-     - 60.4
-     - 9.9
-     - 9.1
-     - 54.1
+     - 11.0
+     - 60.2
+     - 9.0
+     - 8.7
+     - 54.4
    * - Supply (mA)
      - at most 2.88
-     - 2.06
-     - 1.88
-     - 1.83
-     - 2.36
-     - 2.36
+     - 1.77
+     - 1.61
+     - 1.62
+     - 1.97
+     - 2.03
    * - CMFB phase margin (deg)
      - at least 45
-     - 60.8
-     - 59.3
-     - 58.3
-     - 64.1
-     - 63.1
+     - 60.5
+     - 59.0
+     - 58.2
+     - 63.8
+     - 62.9
    * - CMFB gain margin (dB)
      - at least 10
+     - 14.8
+     - 14.5
+     - 13.7
+     - 16.4
      - 15.4
-     - 15.1
-     - 14.0
-     - 17.1
-     - 16.0
    * - Reference phase margin (deg)
      - at least 45
-     - 64.3
-     - 62.3
-     - 65.9
-     - 64.1
-     - 72.0
+     - 62.8
+     - 60.9
+     - 64.6
+     - 62.5
+     - 71.2
    * - Reference gain margin (dB)
      - at least 10
-     - 16.7
-     - 17.2
      - 16.6
-     - 17.4
+     - 17.2
+     - 16.5
+     - 17.3
      - 17.2
 
-The rows ``post_gain_mismatch`` and ``post_supply_mismatch`` in the same run gave 7.62 to 8.33 dB and 2.30 to 2.57 mA over their 10 samples at ff_cold.
+The rows ``post_gain_mismatch`` and ``post_supply_mismatch`` in the same run gave 7.70 to 8.62 dB and 1.90 to 2.05 mA over their 10 samples at ff_cold.
 
-Over 20 samples at ff_cold (``signoff sim signoff/vga.toml post_ac --corner ff_cold --samples 20``) the gain ran from 7.62 to 8.33 dB (σ = 0.21 dB), the supply from 2.28 to 2.60 mA (σ = 0.087 mA) and the output level within 20.1 mV of 0.6 V.
+Over 20 samples at ff_cold (``signoff sim signoff/vga.toml post_ac --corner ff_cold --samples 20`` at commit f0f9b12) the gain ran from 7.70 to 8.62 dB (σ = 0.23 dB), the supply from 1.86 to 2.05 mA (σ = 0.055 mA) and the output level within 21.6 mV of 0.6 V.
 
 The split
 ---------
 
-The measured window of 7.99 to 8.34 dB after extraction keeps the architecture's split (Budgets, Gain). At the lowest code the two stages must bring the chain to 0 dB with the post amplifier at its highest, 8.34 dB, so each needs -4.2 dB or less against its -5.0 dB row. At the highest code they must reach 40 dB with the post amplifier at 7.99 dB, so each needs 16.0 dB or more against its 16.5 dB row. The input capacitance of at most 54.8 fF stays within the 60 fF that stage 2's bandwidth budget assumes, and the supply of at most 2.36 mA leaves 0.52 mA of the post amplifier's 2.88 mA.
+The measured window of 8.15 to 8.55 dB after extraction keeps the architecture's split (Budgets, Gain). At the lowest code the two stages must bring the chain to 0 dB with the post amplifier at its highest, 8.55 dB, so each needs -4.3 dB or less against its -5.0 dB row. At the highest code they must reach 40 dB with the post amplifier at 8.15 dB, so each needs 15.9 dB or more against its 16.5 dB row. The input capacitance of at most 56.2 fF stays within the 60 fF that stage 2's bandwidth budget assumes, and the supply of at most 2.03 mA leaves 0.85 mA of the post amplifier's 2.88 mA. The supply is lower than with capacitance alone (2.36 mA), because the tails' and sinks' sources sit up to 25 mV above the ``VSS`` pin and carry less than their ratio to ``MND`` (see Extraction, Drop along the supplies).
 
 Layout
 ------
 
-``layout/vga_post.tcl`` draws the cell with the library of ``layout/lib.tcl``. The input pair (``M1A M1B M1B M1A``), the followers and the PMOS sources are common-centroid rows with a dummy at each end, and the sinks are a common-centroid pair of lines. Every transistor and resistor group sits in its own guard ring. The gain stage's loads, sources and sense resistors face the input pair, the followers and their sinks across one channel, so ``XN`` and ``XP`` stay short, and the input pair sits near the left edge, where the ``INP`` and ``INN`` pins are. The cell measures 130.6 × 95.9 µm.
+``layout/vga_post.tcl`` draws the cell with the library of ``layout/lib.tcl``. The input pair (``M1A M1B M1B M1A``), the followers and the PMOS sources are common-centroid rows with a dummy at each end, and the sinks are a common-centroid pair of lines. Every transistor and resistor group sits in its own guard ring. The gain stage's loads, sources and sense resistors face the input pair, the followers and their sinks across one channel, so ``XN`` and ``XP`` stay short, and the input pair sits near the left edge, where the ``INP`` and ``INN`` pins are. The supply spines at the cell's edges are 3 µm wide. The cell measures 134.6 × 95.9 µm.
 
 Open points
 -----------

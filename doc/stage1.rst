@@ -582,7 +582,7 @@ Each build below was extracted and ``signoff sim signoff/vga.toml stage1_step st
 
 The stage uses 0.5/2 µm and 14 µm. The slower level amplifier costs HD3 at tt. With the generator of this sizing, the hd3 bench after extraction at tt gave -54.6 dBc at the lowest setting and -51.8 dBc at code 2 with the first level amplifier and its 8 µm resistor, and it gives -51.0 and -48.8 dBc now (``signoff sim signoff/vga.toml stage1_hd3 --corner tt`` on each build). Both rows already miss at the cold corners and are left to the stage sizing search, which must weigh the level loop's speed against HD3.
 
-The least margins of this sizing, from ``tanvo loop stage1`` on the schematic and from the sign-off run of Figures after extraction, with the setting y at which each occurs:
+The least margins of this sizing, from ``tanvo loop stage1`` on the schematic and from the sign-off run of Figures after extraction (R and C), with the setting y at which each occurs:
 
 .. list-table::
    :header-rows: 1
@@ -593,37 +593,37 @@ The least margins of this sizing, from ``tanvo loop stage1`` on the schematic an
      - Share phase margin (°), schematic, extracted
      - Share gain margin (dB), schematic, extracted
    * - tt
-     - 62.2 at -0.114, 74.3 at -0.114
-     - 13.6 at -0.114, 16.3 at -0.152
-     - 79.8 at +0.190, 71.5 at +0.190
-     - 20.9 at +0.152, 18.5 at +0.152
+     - 62.2 at -0.114, 77.9 at -0.076
+     - 13.6 at -0.114, 16.6 at -0.076
+     - 79.8 at +0.190, 73.0 at +0.190
+     - 20.9 at +0.152, 20.4 at +0.152
    * - ss_cold
-     - 37.9 at -0.114, 55.3 at -0.190
-     - 11.6 at -0.152, 14.2 at -0.190
-     - 82.5 at -0.038, 76.1 at +0.190
-     - 22.5 at +0.114, 19.1 at +0.152
+     - 37.9 at -0.114, 58.7 at -0.114
+     - 11.6 at -0.152, 14.5 at -0.114
+     - 82.5 at -0.038, 77.6 at +0.190
+     - 22.5 at +0.114, 20.6 at +0.114
    * - ss_hot
-     - 62.7 at -0.114, 69.0 at -0.114
-     - 14.0 at -0.152, 16.5 at -0.114
-     - 77.7 at +0.190, 69.8 at +0.190
-     - 22.7 at +0.152, 18.8 at +0.152
+     - 62.7 at -0.114, 71.0 at -0.076
+     - 14.0 at -0.152, 16.7 at -0.114
+     - 77.7 at +0.190, 71.4 at +0.190
+     - 22.7 at +0.152, 20.7 at +0.152
    * - ff_cold
-     - 66.3 at -0.190, 88.7 at -0.152
-     - 13.8 at -0.190, 17.1 at -0.152
-     - 82.9 at -0.038, 79.4 at -0.038
-     - 25.8 at +0.076, 22.7 at +0.076
+     - 66.3 at -0.190, 96.6 at -0.114
+     - 13.8 at -0.190, 17.5 at -0.076
+     - 82.9 at -0.038, 80.4 at -0.038
+     - 25.8 at +0.076, 24.3 at +0.076
    * - ff_hot
-     - 109.8 at -0.076, 112.2 at +0.190
-     - 17.6 at -0.114, 19.7 at -0.114
-     - 77.8 at +0.190, 71.5 at +0.190
-     - 25.6 at +0.152, 21.5 at +0.152
+     - 109.8 at -0.076, 112.6 at +0.190
+     - 17.6 at -0.114, 19.9 at -0.076
+     - 77.8 at +0.190, 72.8 at +0.190
+     - 25.6 at +0.152, 23.2 at +0.114
 
-Every loop row is met after extraction. On the schematic the level loop has only 37.9° at ss_cold. The extracted loop crosses 0 dB lower, which is taken to come from the wiring capacitance on the header node and the outputs, but that was not isolated. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at tt, ss_hot and ss_cold after extraction, and at tt, ff_cold and ff_hot on the schematic.
+Every loop row is met after R and C extraction. On the schematic the level loop has only 37.9° at ss_cold, against 58.7° after extraction. The extracted loop crosses 0 dB lower, which is taken to come from the wiring capacitance on the header node and the outputs, but that was not isolated. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at every corner but ff_hot after extraction, and at tt, ff_cold and ff_hot on the schematic.
 
 Figures after extraction
 ------------------------
 
-The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` on the extracted layout of this sizing, run at commit 70887f7. A figure that misses its limit is marked.
+The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` at commit f0f9b12 on the R and C extraction of this sizing, with the supplies lumped, as the document Extraction describes. A figure that misses its limit is marked. The figures marked as after extraction in the sections above come from Magic's extraction of capacitance alone, before that commit. With capacitance alone the gain at the highest setting was 17.05 dB at ff_hot. The wiring of the pair's sources ``SA`` and ``SB`` degenerates the pair: in an operating point and ac sweep at the highest setting at tt on an earlier build of the same extraction, with either net's resistors removed from a copy of the netlist, the gain at the highest setting rose by 0.33 dB.
 
 .. list-table::
    :header-rows: 1
@@ -638,165 +638,166 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
 
    * - Gain, lowest setting (dB)
      - at most -5.0
-     - -4.78 (missed)
-     - -2.37 (missed)
-     - -7.59
-     - -2.60 (missed)
-     - -7.14
+     - -4.54 (missed)
+     - -1.99 (missed)
+     - -7.33
+     - -2.19 (missed)
+     - -6.85
 
    * - Gain, highest setting (dB)
      - at least 16.5
-     - 18.93
-     - 19.40
-     - 18.01
      - 18.27
-     - 17.05
+     - 18.69
+     - 17.46
+     - 17.48
+     - 16.44 (missed)
 
    * - Bandwidth, highest setting (MHz)
      - at least 480
-     - 535
      - 541
-     - 388 (missed)
-     - 788
-     - 548
+     - 551
+     - 398 (missed)
+     - 779
+     - 546
 
    * - Peaking (dB)
      - at most 1
-     - 0.16
-     - 0.26
-     - 0.09
-     - 0.50
-     - 0.02
+     - 0.22
+     - 0.35
+     - 0.45
+     - 0.57
+     - 0.04
 
    * - HD3, lowest setting (dBc)
      - at most -53
-     - -51.0 (missed)
-     - -35.7 (missed)
-     - -68.5
-     - -40.8 (missed)
-     - -62.3
+     - -47.6 (missed)
+     - -36.7 (missed)
+     - -67.9
+     - -46.5 (missed)
+     - -59.6
 
    * - HD3, code 2 (dBc)
      - at most -53
-     - -48.8 (missed)
-     - -35.1 (missed)
-     - -67.2
-     - -39.5 (missed)
-     - -62.0
+     - -47.2 (missed)
+     - -35.7 (missed)
+     - -67.7
+     - -41.0 (missed)
+     - -59.9
 
    * - HD3, near 0 dB (dBc)
      - at most -53
-     - -14.8 at code 12 (missed)
+     - -15.2 at code 12 (missed)
      - no code at or below -3.0 dB (missed)
-     - -16.2 at code 12 (missed)
-     - -14.1 at code 11 (missed)
-     - -16.8 at code 12 (missed)
+     - -16.6 at code 12 (missed)
+     - no code at or below -3.0 dB (missed)
+     - -17.3 at code 12 (missed)
 
    * - Gain law, distance from a straight line (dB)
      - at most 0.6
-     - 6.70 (missed)
-     - 6.63 (missed)
-     - 6.33 (missed)
-     - 7.02 (missed)
-     - 6.60 (missed)
+     - 6.44 (missed)
+     - 6.71 (missed)
+     - 6.11 (missed)
+     - 6.69 (missed)
+     - 6.20 (missed)
 
    * - Output CM error (mV)
      - at most 50
      - 2.4
-     - 2.1
+     - 2.2
      - 2.7
-     - 2.1
+     - 2.0
      - 4.8
 
    * - Stage current (mA)
      - at most 0.86
-     - 0.716
-     - 0.651
-     - 0.626
-     - 0.822
-     - 0.785
+     - 0.714
+     - 0.649
+     - 0.624
+     - 0.818
+     - 0.783
 
    * - Current step overshoot (%)
      - at most 15
-     - 10.3
-     - 11.2
-     - 12.3
-     - 10.1
-     - 11.7
+     - 10.0
+     - 9.3
+     - 11.3
+     - 10.0
+     - 11.5
 
    * - Output CM after the current step (mV)
      - at most 50
      - 2.4
-     - 1.6
-     - 2.7
-     - 2.1
+     - 1.5
+     - 2.8
+     - 2.2
      - 4.8
 
    * - Level loop phase margin (°)
      - at least 45
-     - 74.3
-     - 55.3
-     - 69.0
-     - 88.7
-     - 112.2
+     - 78.0
+     - 58.7
+     - 71.0
+     - 96.6
+     - 112.6
 
    * - Level loop gain margin (dB)
      - at least 10
-     - 16.3
-     - 14.2
-     - 16.5
-     - 17.1
-     - 19.7
+     - 16.6
+     - 14.5
+     - 16.7
+     - 17.5
+     - 19.9
 
    * - Share loop phase margin (°)
      - at least 45
-     - 71.5
-     - 76.1
-     - 69.8
-     - 79.4
-     - 71.5
+     - 73.0
+     - 77.6
+     - 71.4
+     - 80.4
+     - 72.8
 
    * - Share loop gain margin (dB)
      - at least 10
-     - 18.5
-     - 19.1
-     - 18.8
-     - 22.7
-     - 21.5
+     - 20.4
+     - 20.6
+     - 20.7
+     - 24.3
+     - 23.2
 
    * - Code step, largest CM distance (mV)
      - at most 199
-     - 1044 (missed)
-     - 1084 (missed)
-     - 972 (missed)
-     - 1077 (missed)
-     - 926 (missed)
+     - 1039 (missed)
+     - 1079 (missed)
+     - 970 (missed)
+     - 1074 (missed)
+     - 943 (missed)
 
    * - Code step, CM distance after 300 ns (mV)
      - at most 50
-     - 387 (missed)
-     - 473 (missed)
+     - 400 (missed)
+     - 940 (missed)
+     - 366 (missed)
      - 358 (missed)
-     - 301 (missed)
-     - 235 (missed)
+     - 240 (missed)
 
    * - VCM step overshoot (%)
      - at most 15
      - 0
-     - 0.74
      - 0
-     - 0.05
+     - 0
+     - 0
      - 0
 
-The span of the law over the 21 settings is 21.2 to 25.6 dB. Under mismatch, the gain at the highest setting at tt runs from 18.44 to 19.44 dB over the 10 samples of ``stage1_gain_high_mismatch``, against 17.75 to 25.47 dB in the first sizing. The gain at the lowest setting at ss_cold runs from -2.82 to -1.66 dB over the 10 samples of ``stage1_gain_low_mismatch``, which misses -5.0 dB as the nominal does. The layout is 99.7 µm by 145.2 µm, 14,374 µm² as the sign-off measures it, against 10,958 µm² before the generator's mirrors grew.
+The span of the law over the 21 settings is 20.0 to 24.8 dB. Under mismatch, the gain at the highest setting at tt runs from 17.91 to 19.31 dB over the 10 samples of ``stage1_gain_high_mismatch``, against 17.75 to 25.47 dB in the first sizing. The gain at the lowest setting at ss_cold runs from -2.50 to -1.87 dB over the 10 samples of ``stage1_gain_low_mismatch``, which misses -5.0 dB as the nominal does. The layout is 103.7 µm by 145.2 µm with 3 µm supply spines, 14,951 µm² as the sign-off measures it, against 10,958 µm² before the generator's mirrors grew.
 
 Open rows
 ---------
 
 Each missed row stands in the pending list with its best figure. They point at the stage sizing search.
 
-- Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 2.6 dB above its row. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as at commit 5f46ba7, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
-- Bandwidth at the highest setting. The gain-bandwidth product after extraction at ss_hot is about 3.1 GHz (18.0 dB at 388 MHz). 480 MHz needs 3.8 GHz at that gain, or 3.2 GHz if the gain at ss_hot were brought down to the row's 16.5 dB, which ff_hot's 17.05 dB does not allow without a change in the corner spread. The extracted stage is slower than its schematic (604 MHz there), through the wiring on each output and the junctions of the drawn fingers and dummies.
+- Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 3.0 dB above its row. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as at commit 5f46ba7, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
+- Gain at the highest setting at ff_hot. The wiring of ``SA`` and ``SB`` costs about 0.6 dB at tt, and a 30 µm bypass in place of 24 µm gave 16.44 dB as well, with 0.83 dB of peaking at ss_hot.
+- Bandwidth at the highest setting. The gain-bandwidth product after R and C extraction at ss_hot is about 3.0 GHz (17.46 dB at 398 MHz). 480 MHz needs 3.6 GHz at that gain, or 3.2 GHz if the gain at ss_hot were brought down to the row's 16.5 dB, which ff_hot's 16.44 dB, already below the row, does not allow without a change in the corner spread. The extracted stage is slower than its schematic (604 MHz there), through the wiring on each output and the junctions of the drawn fingers and dummies.
 - HD3 at tt. The level amplifier at a quarter of its first current costs about 4 dB (see Common-mode loop gain).
 - The code step. The common-mode loops cannot follow a tail current that doubles within 10 ns. The slew of the code, which the gain DAC and the generator will set, and the loops' range are left to the search and to those cells.
 - HD3 near 0 dB and the gain law. Both follow from the bypass, which turns on over two settings of y and, near its turn-on, under a large input. The dead band, the replica and the bypass size are variables of the search.

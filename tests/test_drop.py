@@ -9,7 +9,8 @@ CASES = Path(__file__).parent / "cases" / "drop"
 
 
 def raw():
-    return (CASES / "operating_point.raw").read_text()
+    # an ASCII rawfile, kept under another name since the repository ignores *.raw
+    return (CASES / "operating_point.txt").read_text()
 
 
 def test_largest_drop_of_each_supply():
@@ -58,8 +59,9 @@ def test_unknown_feed_fails():
         drops(read_raw(raw()), "xdut", {"VDD": "vddl"})
 
 
-def test_command_prints_figures(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_command_prints_figures(monkeypatch, tmp_path, capsys):
+    (tmp_path / "operating_point.raw").write_text(raw())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert drop.main(["xdut", "VDD=vdd", "VSS=0"]) == 0
     printed = capsys.readouterr().out
     assert "vdd_drop_mv = 4.5\n" in printed and "vss_drop_mv = 3.4\n" in printed
