@@ -1,6 +1,6 @@
 * post amplifier: third harmonic at 20 MHz with the tone scaled until the output fundamental is 1.00 Vpp differential
 .include post_bench.inc
-.param amp=0.1 hd3_step=50p hd3_periods=4 target_vpp=1.01
+.param amp=0.1 hd3_step=100p hd3_periods=2 target_vpp=1.01
 .csparam target_vpp={target_vpp}
 .csparam hd3_step={hd3_step}
 .csparam hd3_periods={hd3_periods}

@@ -1,7 +1,7 @@
 * post amplifier: return ratio of the CMFB and reference loops, by voltage and current injection at their amplifier outputs
 .include post_sources.inc
 
-* xdut is the cell with NCM and NRF each cut into a driver side and a load side, written by tanvo.loopgain
+* xdut is the cell with NCM and NRF each cut into a driver side and a load side, written by tanvo.loopbench
 vsig sig 0 dc 0
 vsp inp pinp 0
 vsn inn pinn 0

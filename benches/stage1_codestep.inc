@@ -1,6 +1,6 @@
 * stage 1: output common mode through a full-range code step, y from -y_max to +y_max and back
-* The including deck sets ymax, ydelay, yedge and ywidth in the const plot and moves the control input by ystep
-* at ydelay, with edges of yedge, holding the top level for ywidth.
+* The including deck sets ymax, ydelay, yedge, ywidth and code_step_max in the const plot and moves the control
+* input by ystep at ydelay, with edges of yedge, holding the top level for ywidth.
 .control
 let ylow = -ymax
 let yswing = 2*ymax
@@ -12,7 +12,8 @@ reset
 let trise = ydelay
 let tfall = ydelay + yedge + ywidth
 let tend = tfall + yedge + ywidth
-tran 0.1n $&tend 0 0.2n
+let code_step_print = code_step_max/2
+tran $&code_step_print $&tend 0 $&code_step_max
 let offset = abs((v(outp) + v(outn))/2 - v(vcm))
 
 * largest distance from the first edge on, and from 300 ns after the start of each edge

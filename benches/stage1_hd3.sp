@@ -1,6 +1,6 @@
 * stage 1: third harmonic at 20 MHz, 0.5 V peak differential input, at the lowest setting, two gain codes above and the highest code at or below -3 dB
 .include stage1_bench.inc
-.param hd3_step=20p hd3_periods=10
+.param hd3_step=400p hd3_periods=6
 .csparam hd3_step={hd3_step}
 .csparam hd3_periods={hd3_periods}
 vinp inp 0 dc {vcm} ac 0.5 sin({vcm} 0.25 20e6)

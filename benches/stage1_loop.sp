@@ -4,7 +4,7 @@
 .csparam loop_first={loop_first}
 .csparam loop_last={loop_last}
 
-* xdut is the stage with NHD and NSH each cut into a driver side and a load side, written by tanvo.loopgain
+* xdut is the stage with NHD and NSH each cut into a driver side and a load side, written by tanvo.loopbench
 xdut vdd 0 inp inn outp outn i1 i2 ib vcm level_drive level_load share_drive share_load vga_stage1_loop
 xload vddl 0 outp outn loutp loutn i1l i2l ibl vcm vga_stage1
 vinp inp 0 dc {vcm}

@@ -1,12 +1,15 @@
 * stage 1: output common mode after a 20 uA common-mode current step into both outputs and where it settles, then after a 50 mV step of VCM
 .include stage1_bench.inc
-.param istep=20u
+.param istep=20u step_max=2n vcm_step_max=500p
+.csparam step_max={step_max}
+.csparam vcm_step_max={vcm_step_max}
 vinp inp 0 dc {vcm}
 vinn inn 0 dc {vcm}
 istepp 0 outp pulse(0 {istep} 200n 1n 1n 1 2)
 istepn 0 outn pulse(0 {istep} 200n 1n 1n 1 2)
 
 .control
+let step_print = step_max/2
 let worst = 0
 let settle = 0
 let ys = vector(3)
@@ -18,7 +21,7 @@ while k < 3
   let yk = ys[k]
   alterparam y = $&yk
   reset
-  tran 0.1n 1.5u 0 0.2n
+  tran $&step_print 1.5u 0 $&step_max
   let vc = (v(outp) + v(outn))/2
   meas tran vbefore avg vc from=150n to=199n
   meas tran vafter avg vc from=1.4u to=1.5u

@@ -1,5 +1,6 @@
 * stage 1: overshoot of the output common mode after a 50 mV step of VCM with a 0.1 ns edge, 11 settings from -y_max to +y_max
-* The including deck sets ymax and vcmdelay in the const plot and steps vcm by vcmstep at vcmdelay, with edges of vcmedge.
+* The including deck sets ymax, vcmdelay and vcm_step_max in the const plot and steps vcm by vcmstep at vcmdelay,
+* with edges of vcmedge.
 .control
 let vcm_overshoot_pct = 0
 let vcm_overshoot_y = -ymax
@@ -17,7 +18,7 @@ while k < 11
   let yk = -ymax + k*ymax/5
   alterparam y = $&yk
   reset
-  tran 50p $&tend 0 50p
+  tran $&vcm_step_max $&tend 0 $&vcm_step_max
   let vc = (v(outp) + v(outn))/2
   meas tran vinitial avg vc from=$&tbefore to=$&tstep
   meas tran vfinal find vc at=$&tend

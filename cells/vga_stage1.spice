@@ -59,4 +59,5 @@ XCSA OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCSB OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCCD NSH VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCCE NZE VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCLM CMS NHD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends vga_stage1

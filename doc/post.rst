@@ -248,8 +248,32 @@ Benches
 Every bench drives the inputs at 1.2 V through a copy of stage 1's output impedance at its highest setting: a Norton source with 1.65 kΩ in series with 260 nH, and 150 fF across both, on each side. The network was fitted to the stage-1 schematic at tt from 1 MHz to 3 GHz, less the 54 fF per side that the architecture gives for the load stage's input (Budgets, Bandwidth). ``VREF``, ``VOCM`` and ``IB`` come from ideal sources.
 
 - ``post_ac`` gives the supply current and the output level at the operating point, the gain at 1 MHz and the -3 dB bandwidth from the input pins to the differential output, the peaking, and the input capacitance per side at 300 MHz from the admittance of one input under the differential drive.
-- ``post_hd3`` scales a 20 MHz tone from the small-signal gain, then twice from the fundamental of a transient, to 1.01 Vpp at the output, so that the swing row is met by a converged run and HD3 is read at no less than 1.00 Vpp. Each transient runs four periods in 50 ps steps, and the fundamental and third harmonic are read over the last period. The tone is capped at 1 V peak, so a stage that clips ends the search with its swing below the row.
-- ``post_loop`` (run as the command ``python3 -m tanvo.loopgain post``) cuts ``NCM`` and ``NRF`` and gives the return ratio of each loop by Middlebrook's double injection, as stage 1's loop bench does.
+- ``post_hd3`` scales a 20 MHz tone from the small-signal gain, then twice from the fundamental of a transient, to 1.01 Vpp at the output, so that the swing row is met by a converged run and HD3 is read at no less than 1.00 Vpp. Each transient runs two periods in 100 ps steps, and the fundamental and third harmonic are read over the last period. The tone is capped at 1 V peak, so a stage that clips ends the search with its swing below the row. The bench ran four periods in 50 ps steps before. On the R and C extraction at commit 1c822ef (``signoff sim signoff/vga.toml post_hd3 --corner tt,ss_hot,ff_hot --at hd3_step=200p,100p,50p --at hd3_periods=2,3,4``, in two runs that together cover the combinations below) the shorter forms agree with the longer within 0.07 dB. Steps of 200 ps put the fundamental of ``fourier`` 0.4% from that of the bench's own projection, which a test holds within 0.3% on the behavioural stand-in, so the bench takes 100 ps:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - 50 ps, four periods (dBc)
+       - 100 ps, three periods (dBc)
+       - 100 ps, two periods (dBc)
+       - 200 ps, two periods (dBc)
+     * - tt
+       - -50.92
+       - -50.95
+       - -50.90
+       - -50.86
+     * - ss_hot
+       - -48.69
+       - -48.71
+       - -48.67
+       - -48.62
+     * - ff_hot
+       - -48.55
+       - -48.57
+       - -48.52
+       - -48.48
+- ``post_loop`` (run as the command ``python3 -m tanvo.loopbench post``) cuts ``NCM`` and ``NRF`` and gives the return ratio of each loop by Middlebrook's double injection, as stage 1's loop bench does.
 - ``post_cin_hand`` is run by ``tanvo sim post`` on the schematic only, since it names devices.
 
 Tests on a behavioural stand-in with a known pole, Miller capacitance, third-order term and clip hold the ac and hd3 benches.

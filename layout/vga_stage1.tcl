@@ -37,7 +37,7 @@ layout::run vga_stage1 cells/vga_stage1.spice build/gds/vga_stage1.gds {
     layout::group amplifier {MRB MDT MET MD1 MD2 ME1 ME2}
     layout::group amplifier_load {MDL1 MDL2 MEL1 MEL2 MHD MBF}
     layout::group zero {RZE} -segment 8
-    layout::group compensation {CCD CCE}
+    layout::group compensation {CCD CCE CLM}
 
     layout::guard_ring input
     layout::guard_ring tail_a

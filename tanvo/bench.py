@@ -3,7 +3,7 @@
 import statistics
 from pathlib import Path
 
-from tanvo import Error, fourier, kit, loopgain, spice
+from tanvo import Error, fourier, kit, spice
 from tanvo.law import points as law_points
 
 LIMITS = Path("signoff/vga.limits.toml")
@@ -13,6 +13,7 @@ BENCHES = {
         "cells": ["cells/vga_stage1.spice"],
         "benches": [
             "benches/stage1_ac.sp",
+            "benches/stage1_ends.sp",
             "benches/stage1_hd3.sp",
             "benches/stage1_step.sp",
             "benches/stage1_codestep.sp",
@@ -122,25 +123,4 @@ def law(name, corner_names, folder, workers=None):
     return {
         corner.name: law_points(values, f"the gain-law run at {corner.name}")
         for corner, values in zip(chosen, spice.run_many(jobs, workers))
-    }
-
-
-def loop_entry(name):
-    entry = block(name)
-    if "loop" not in entry:
-        raise BenchError(f"{name} has no loop-gain bench")
-    return entry["loop"]
-
-
-def loop(name, corner_names, folder, workers=None):
-    """{corner: {loop: [Setting in y order]}} from the loop-gain bench."""
-    entry = block(name)
-    chosen = corners(corner_names)
-    jobs = []
-    for corner in chosen:
-        place = Path(folder) / corner.name
-        jobs.append(spice.Job(loopgain.bench_body(loop_entry(name), entry["cells"], place), place, corner))
-    return {
-        corner.name: loopgain.sweep(values, job.folder, loop_entry(name)["nets"])
-        for corner, job, values in zip(chosen, jobs, spice.run_many(jobs, workers))
     }

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tanvo import Error, __version__, bench, law, loopgain, netlist, sizes
+from tanvo import Error, __version__, bench, law, loopbench, loopgain, netlist, sizes
 
 USAGE = 2
 FAILURE = 1
@@ -140,7 +140,7 @@ def setting_rows(loop, setting, width=6):
 
 
 def run_loop(arguments):
-    found = bench.loop(arguments.block, arguments.corner, arguments.folder, arguments.workers)
+    found = loopbench.run(arguments.block, arguments.corner, arguments.folder, arguments.workers)
     width = max([6] + [len(loop) for loops in found.values() for loop in loops])
     for corner, loops in found.items():
         print(f"{corner}")

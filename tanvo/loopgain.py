@@ -1,14 +1,15 @@
-"""Return ratio of a cell's loops by Middlebrook's double injection at a split net, and its margins."""
+"""Return ratio of a cell's loops by Middlebrook's double injection at a split net, and its margins.
+
+This module cuts a netlist and reads a run's data. tanvo.loopbench runs the bench.
+"""
 
 import cmath
 import math
-import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tanvo import Error, kit, spice
+from tanvo import Error, kit
 
 
 class LoopError(Error):
@@ -340,51 +341,3 @@ def summary(found):
             lines.append(f"{loop} loop: the phase reaches -180 deg at no setting that crosses 0 dB, so its gain margin row fails")
         lines += [f"{loop}_{name} = {value:.6g}" for name, value in figures.items()]
     return lines
-
-
-def bench_body(entry, netlists, folder):
-    """The loop bench's body, with the cut copy of the cell written into folder and included."""
-    texts = []
-    for netlist in netlists:
-        try:
-            texts.append(Path(netlist).read_text())
-        except OSError as error:
-            raise LoopError(f"cannot read {netlist}: {error.strerror}") from None
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / f"{entry['cell']}_loop.spice"
-    copy.write_text(split("\n".join(texts), entry["cell"], list(entry["nets"].values())))
-    return spice.bench_body(entry["deck"], [*netlists, copy])
-
-
-def main(argv=None):
-    # bench imports this module for tanvo loop, so the table of blocks is imported here
-    from tanvo import bench
-
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m tanvo.loopgain BLOCK", file=sys.stderr)
-        return 2
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        print(f"tanvo.loopgain: {missing[0]} is not set; run it as a sign-off bench command", file=sys.stderr)
-        return 2
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    try:
-        entry = bench.loop_entry(argv[0])
-        if not header.is_file():
-            raise LoopError(f"no header {header}")
-        body = bench_body(entry, [os.environ["SIGNOFF_NETLIST"]], folder)
-        title = f"tanvo loop {os.environ.get('SIGNOFF_CORNER', '')}".rstrip()
-        values = spice.run_deck(f'{title}\n.include "{header.resolve()}"\n{body}.end\n', folder)
-        lines = summary(sweep(values, folder, entry["nets"]))
-    except Error as error:
-        print(f"tanvo.loopgain: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -60,6 +60,7 @@ SCHEMA = {
             "sense": MIM,
             "share_compensation": MIM,
             "level_compensation": MIM,
+            "level_miller": MIM,
         },
     },
     "post": {
@@ -171,6 +172,7 @@ STAGE1 = {
         ("CSB", "sense", "OUTP CMS"),
         ("CCD", "share_compensation", "NSH VDD"),
         ("CCE", "level_compensation", "NZE VDD"),
+        ("CLM", "level_miller", "CMS NHD"),
     ],
 }
 

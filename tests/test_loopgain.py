@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tanvo import bench, cli, loopgain, spice
+from tanvo import bench, cli, loopbench, spice
 from tanvo.bench import BenchError
 from tanvo.loopgain import LoopError, Setting, read_data, return_ratio, setting, split, summary, sweep, worst
 
@@ -347,21 +347,21 @@ def signoff_environment(monkeypatch, tmp_path, netlist):
 
 def test_command_needs_the_sign_off_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert loopgain.main(["stage1"]) == 2
+    assert loopbench.main(["stage1"]) == 2
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
 
 
 def test_command_refuses_a_netlist_without_the_cell(monkeypatch, tmp_path, capsys):
     signoff_environment(monkeypatch, tmp_path, CASES / "schematic.spice")
-    assert loopgain.main(["stage1"]) == 1
-    assert capsys.readouterr().err == "tanvo.loopgain: the netlist has no subcircuit vga_stage1\n"
+    assert loopbench.main(["stage1"]) == 1
+    assert capsys.readouterr().err == "tanvo.loopbench: the netlist has no subcircuit vga_stage1\n"
 
 
 def test_command_refuses_a_netlist_without_the_net(monkeypatch, tmp_path, capsys):
     netlist = write(tmp_path / "cells.spice", STAGE1.read_text().replace("NHD", "NHX"))
     signoff_environment(monkeypatch, tmp_path, netlist)
-    assert loopgain.main(["stage1"]) == 1
-    assert capsys.readouterr().err == "tanvo.loopgain: subcircuit vga_stage1 has no net NHD\n"
+    assert loopbench.main(["stage1"]) == 1
+    assert capsys.readouterr().err == "tanvo.loopbench: subcircuit vga_stage1 has no net NHD\n"
 
 
 def test_command_fails_on_a_failed_simulation(monkeypatch, tmp_path, capsys):
@@ -371,7 +371,7 @@ def test_command_fails_on_a_failed_simulation(monkeypatch, tmp_path, capsys):
         raise spice.SpiceError("ngspice reported, on log line 9: Error: no such vector")
 
     monkeypatch.setattr(spice, "run_deck", failed)
-    assert loopgain.main(["stage1"]) == 1
+    assert loopbench.main(["stage1"]) == 1
     assert "no such vector" in capsys.readouterr().err
 
 
@@ -386,19 +386,19 @@ def test_command_fails_on_garbled_data(monkeypatch, tmp_path, capsys, known):
         return {"loop_settings": 1.0, "y_00": 0.0}
 
     monkeypatch.setattr(spice, "run_deck", garbled)
-    assert loopgain.main(["stage1"]) == 1
+    assert loopbench.main(["stage1"]) == 1
     assert "not frequency v(level_drive)" in capsys.readouterr().err
 
 
 def test_bench_deck_cuts_both_loops(tmp_path):
-    body = loopgain.bench_body(bench.loop_entry("stage1"), [STAGE1], tmp_path)
+    body = loopbench.bench_body(loopbench.entry("stage1"), [STAGE1], tmp_path)
     copy = (tmp_path / "vga_stage1_loop.spice").read_text()
     assert copy.splitlines()[0].endswith(" VCM NHD_drive NHD_load NSH_drive NSH_load")
     assert f'.include "{STAGE1}"' in body and f'.include "{tmp_path / "vga_stage1_loop.spice"}"' in body
 
 
 def test_bench_sweeps_eleven_settings_on_the_schematic(tmp_path):
-    found = bench.loop("stage1", ["tt"], tmp_path, workers=1)["tt"]
+    found = loopbench.run("stage1", ["tt"], tmp_path, workers=1)["tt"]
     assert list(found) == ["level", "share"]
     for settings in found.values():
         assert [setting.y for setting in settings] == pytest.approx([-0.19 + index * 0.038 for index in range(11)])
@@ -408,12 +408,12 @@ def test_bench_sweeps_eleven_settings_on_the_schematic(tmp_path):
 def test_block_without_a_loop_bench(monkeypatch):
     monkeypatch.setitem(bench.BENCHES, "stage9", {"cells": [], "benches": []})
     with pytest.raises(BenchError, match="stage9 has no loop-gain bench"):
-        bench.loop_entry("stage9")
+        loopbench.entry("stage9")
 
 
 def test_loop_command_table(monkeypatch, capsys):
     found = {"ss_cold": {"level": [crossing(-0.114, 22.5, 9.9)], "share": [Setting(-0.19, (), (), -67.3, 1e10)]}}
-    monkeypatch.setattr(bench, "loop", lambda *arguments: found)
+    monkeypatch.setattr(loopbench, "run", lambda *arguments: found)
     assert cli.main(["loop", "stage1", "--corner", "ss_cold"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "level  -0.114  1              22.5               9.9 at 3 MHz" in lines
@@ -426,7 +426,7 @@ def test_loop_command_table(monkeypatch, capsys):
 
 def test_loop_command_table_widens_for_a_long_loop_name(monkeypatch, capsys):
     found = {"tt": {"cmfb": [crossing(0.0, 64.1, 18.1)], "reference": [crossing(0.0, 66.4, 18.3)]}}
-    monkeypatch.setattr(bench, "loop", lambda *arguments: found)
+    monkeypatch.setattr(loopbench, "run", lambda *arguments: found)
     assert cli.main(["loop", "post", "--corner", "tt"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "reference +0.000  1              66.4               18.3 at 3 MHz" in lines
@@ -448,8 +448,8 @@ def closed_loop(tmp_path_factory):
     # ss_cold at y = -0.114, where the review found the first sizing's least margin
     corner = bench.corners(["ss_cold"])[0]
     folder = tmp_path_factory.mktemp("closed")
-    entry = bench.loop_entry("stage1")
-    body = loopgain.bench_body(entry, [FIRST], folder / "loop") + ".param loop_first=2 loop_last=2\n"
+    entry = loopbench.entry("stage1")
+    body = loopbench.bench_body(entry, [FIRST], folder / "loop") + ".param loop_first=2 loop_last=2\n"
     values = spice.run(body, folder / "loop", corner)
     level = sweep(values, folder / "loop", entry["nets"])["level"]
     frequencies, (drive, load) = read_data(folder / "loop" / "level_v_02", ["v(level_drive)", "v(level_load)"])

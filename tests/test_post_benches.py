@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tanvo import bench, fourier, spice
+from tanvo import bench, fourier, loopbench, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "post" / "stand_in.spice"
@@ -80,7 +80,7 @@ def test_hand_bench_copies_the_cell_devices():
 
 
 def test_loops_of_the_post_amplifier_cross_0_db(tmp_path):
-    found = bench.loop("post", ["tt"], tmp_path, workers=1)["tt"]
+    found = loopbench.run("post", ["tt"], tmp_path, workers=1)["tt"]
     assert set(found) == {"cmfb", "reference"}
     for settings in found.values():
         assert [setting.crosses for setting in settings] == [True]

@@ -1,5 +1,6 @@
 * behavioural stand-in for stage 1 in the code step
-.param vcm=1.2 ymax=0.19 y=0 ystep=0 ydelay=100n yedge=10n ywidth=1u
+.param vcm=1.2 ymax=0.19 y=0 ystep=0 ydelay=100n yedge=10n ywidth=1u code_step_max=0.2n
+.csparam code_step_max={code_step_max}
 .csparam ymax={ymax}
 .csparam ydelay={ydelay}
 .csparam yedge={yedge}

@@ -1,5 +1,6 @@
 * behavioural stand-in for stage 1 in the VCM step
-.param vcm=1.2 ymax=0.19 y=0 vcmstep=0 vcmdelay=20n vcmedge=0.1n
+.param vcm=1.2 ymax=0.19 y=0 vcmstep=0 vcmdelay=20n vcmedge=0.1n vcm_step_max=50p
+.csparam vcm_step_max={vcm_step_max}
 .csparam ymax={ymax}
 .csparam vcmdelay={vcmdelay}
 vcm vcm 0 dc {vcm} pulse({vcm} {vcm+vcmstep} {vcmdelay} {vcmedge} {vcmedge} 1 2)
