@@ -4,8 +4,8 @@ LAYOUTS = build/gds/vga_stage1.gds build/gds/vga_post.gds
 EXTRACTED = build/rc/vga_stage1.spice build/rc/vga_post.spice
 SUPPLIES = VDD VSS
 
-# The post amplifier keeps its supplies' resistance. Stage 1's would make ngspice about
-# 25 times slower, so its supplies are lumped and their drop is given apart.
+# The post amplifier keeps its supplies' resistance. Stage 1's made ngspice six times
+# slower on the short bench, so its supplies are lumped and their drop is given apart.
 REDUCTION_vga_post = --keep-supplies --most-neighbours 16
 
 .PHONY: all setup netlists layouts extracted full-extraction main test signoff clean

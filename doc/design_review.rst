@@ -277,10 +277,10 @@ One reviewer, given the architecture, findings 3, 10, 12, 15 and 18 to 24 and th
 
 The reviewer found the following held on the schematic given to the reviewer: the swing (±0.92 V of differential output at ss_cold), the supply at ±5% apart from HD3, the input common mode at 1.15 V, the crossed corners sf and fs at 1.8 V, the loop margins at 1.71 and 1.89 V and at the crossed corners, steps of ``VOCM`` (2.4 to 3.6% overshoot), start-up from a VDD ramp at every corner with no second operating point, and HD3 under mismatch at 1.8 V. The reviewer did not run the extracted netlist, a stage-2 driver, noise or PSRR.
 
-R and C extraction
-------------------
+Review of commit 79dd113
+------------------------
 
-A review of commit 79dd113 found both drawn cells signed off on capacitance alone, where the architecture asks for Magic's R and C extraction (Verification, Sign-off and CI budget; findings 25 and 33). The sign-off's own R and C extraction of stage 1 held 23,554 resistors, and ngspice did not finish its first operating point within 30 minutes.
+A review of commit 79dd113 found both drawn cells signed off on capacitance alone, where the architecture asks for Magic's R and C extraction (Verification, Sign-off and CI budget; findings 25 and 33). The sign-off's own R and C extraction of stage 1 held 23,554 resistors, and ngspice did not finish its first operating point within 30 minutes. It also found two modules of the tool importing each other, a level loop whose margin only the layout supplied, and benches too long for the CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -298,4 +298,12 @@ A review of commit 79dd113 found both drawn cells signed off on capacitance alon
      - Lumped, the post amplifier's supplies hide a rise of 24.8 mV of ``VSS`` at its tails' sources at tt, with which its supply current is 13% and its bandwidth 9% lower at tt than with the supplies lumped.
      - degrades the bandwidth row
      - Mended in part. The post amplifier keeps its supplies' resistance in the sign-off, its supply spines are 3 µm wide instead of 1 µm (30.8 mV before, at the earlier degeneration length), and its degeneration strips are 0.65 µm instead of 0.85 µm for the gain that the wiring took. ``post_bandwidth`` is met with 325 MHz at ss_hot against 320 MHz. The metal2 stubs from the tail and sink groups to their rails are as narrow as before.
+   * - X3
+     - ``tanvo/bench.py`` and ``tanvo/loopgain.py`` import each other.
+     - obscures the tool
+     - Mended. ``tanvo.loopgain`` cuts a netlist and reads a run's data and imports neither. ``tanvo.loopbench`` writes the cut copy, runs the bench for ``tanvo loop`` and as the sign-off's command, and imports ``tanvo.bench`` and ``tanvo.loopgain``. The tests check what they checked before, through the new module.
+   * - X4
+     - The level loop has 37.9° of phase margin at ss_cold on the schematic against its 45° row, and only the layout lifts it.
+     - misleads a search on the schematic
+     - Mended. The margin came from 3.26 fF of wiring from ``CMS`` to ``NHD``, across the level amplifier (see the description of stage 1, Common-mode loop gain). ``CLM``, a 2 × 2 µm MIM capacitor, now joins the two. At ss_cold the level loop has 76.5° and 17.3 dB on the schematic (``tanvo loop stage1``) and 75.9° and 17.7 dB after R and C extraction, in the sign-off run at commit 243dded. The current step's overshoot rose from 11.3% to 14.2% at ss_hot with the bench as it was, against 15%, and reads 14.3% with its 2 ns steps.
 

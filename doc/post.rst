@@ -286,7 +286,7 @@ Input capacitance from the device capacitances
 Results after extraction
 ------------------------
 
-Every row at every corner, from ``signoff run signoff/vga.toml`` at commit f0f9b12 on the R and C extraction with the supplies' resistance kept, as the document Extraction describes.
+Every row at every corner, from ``signoff run signoff/vga.toml`` at commit 243dded on the R and C extraction with the supplies' resistance kept, as the document Extraction describes.
 
 .. list-table::
    :header-rows: 1

@@ -434,32 +434,32 @@ The figures are from the sign-off run of Figures after extraction:
      - Code step, after 300 ns (mV)
      - VCM step overshoot (%), at y
    * - tt
-     - 1044
-     - 386.9
+     - 1031
+     - 408.0
      - 0
    * - ss_cold
-     - 1084
-     - 473.0
-     - 0.74 at -0.076
+     - 1073
+     - 924.7
+     - 0
    * - ss_hot
-     - 971.8
-     - 358.3
+     - 951.4
+     - 380.8
      - 0
    * - ff_cold
-     - 1077
-     - 300.9
-     - 0.05 at -0.152
+     - 1070
+     - 347.5
+     - 0
    * - ff_hot
-     - 926.3
-     - 234.7
+     - 927.9
+     - 239.7
      - 0
 
-Both code-step rows miss at every corner, the largest distance by about five times its limit. When y rises, the tail current more than doubles within the 10 ns edge, and the output common mode falls by about 1 V. In the first sizing, whose waveforms were read from the same transients, the output common mode came back to within 50 mV of ``VCM`` 430 to 590 ns after the start of the rising edge on the schematic, after a rebound of up to 285 mV, and after extraction at ff_cold after 740 ns. When y fell, it rose by about 0.45 V and came back within 160 ns. With the slower level loop of this sizing it is still 235 to 473 mV away 300 ns after the edge. The first sizing's VCM step peaked 1.4 ns after the step at ss_cold on the schematic and then rang at about 380 MHz, 16.9% over its final value after extraction. With the mended level loop the output common mode follows VCM without passing its final value by more than 0.74%. Tests run the three measurements on behavioural stand-ins.
+Both code-step rows miss at every corner, the largest distance by about five times its limit. When y rises, the tail current more than doubles within the 10 ns edge, and the output common mode falls by about 1 V. In the first sizing, whose waveforms were read from the same transients, the output common mode came back to within 50 mV of ``VCM`` 430 to 590 ns after the start of the rising edge on the schematic, after a rebound of up to 285 mV, and after extraction at ff_cold after 740 ns. When y fell, it rose by about 0.45 V and came back within 160 ns. With the slower level loop of this sizing it is still 240 to 925 mV away 300 ns after the edge. The first sizing's VCM step peaked 1.4 ns after the step at ss_cold on the schematic and then rang at about 380 MHz, 16.9% over its final value after extraction. With the mended level loop and ``CLM`` the output common mode follows VCM without passing its final value at any corner. Tests run the three measurements on behavioural stand-ins.
 
 HD3 near 0 dB
 -------------
 
-The lowest-setting gain moves by about 5 dB over the corners, so the code nearest 0 dB total gain is the lowest only at the corner with the most gain. The row ``stage1_hd3_near0`` takes HD3 at the highest of the 64 codes whose stage gain at 1 MHz is at most -3.0 dB at that corner. Code c is the setting y = -y_max + 2c·y_max/63. The hd3 bench runs an ac analysis at 1 MHz at every code, since the gain need not rise with the code, keeps the highest code that qualifies and runs the transient there. When no code qualifies it prints no figure, and the row fails. Tests run the same search on a behavioural stand-in. The figures are from the sign-off run of the table below.
+The lowest-setting gain moves by about 5 dB over the corners, so the code nearest 0 dB total gain is the lowest only at the corner with the most gain. The row ``stage1_hd3_near0`` takes HD3 at the highest of the 64 codes whose stage gain at 1 MHz is at most -3.0 dB at that corner. Code c is the setting y = -y_max + 2c·y_max/63. The hd3 bench runs an ac analysis at 1 MHz at every code, since the gain need not rise with the code, keeps the highest code that qualifies and runs the transient there. When no code qualifies it prints no figure, and the row fails. Tests run the same search on a behavioural stand-in. The figures are from the sign-off run of Figures after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -470,32 +470,32 @@ The lowest-setting gain moves by about 5 dB over the corners, so the code neares
      - Output fundamental (V peak)
      - HD3 (dBc)
    * - tt
-     - 10
-     - -4.94
-     - 1.09
-     - -13.6
-   * - ss_cold
-     - 7
-     - -3.16
-     - 1.22
-     - -12.5
-   * - ss_hot
-     - 10
-     - -4.25
-     - 0.81
-     - -15.5
-   * - ff_cold
      - 12
-     - -3.58
-     - 1.31
-     - -13.2
+     - -4.50
+     - 1.15
+     - -15.6
+   * - ss_cold
+     - none
+     - -1.99 at code 0
+     - -
+     - -
+   * - ss_hot
+     - 12
+     - -7.06
+     - 0.83
+     - -18.2
+   * - ff_cold
+     - none
+     - -2.19 at code 0
+     - -
+     - -
    * - ff_hot
-     - 14
-     - -5.32
-     - 0.90
-     - -16.7
+     - 12
+     - -6.05
+     - 0.93
+     - -17.6
 
-At each corner the chosen code lies just below the bypass turn-on, and the 0.5 V peak input turns the bypass on. The output fundamental is 1.6 to 2.3 times the 0.5 V peak input, 4 to 10 dB above the small-signal gain. In a 2 µs transient at tt, code 10, on the extracted netlist before the neutralisers, the first period gave -45 dBc at 0.28 V and the stage settled into its higher-gain state from the eighth period on.
+At each corner that has such a code, it lies just below the bypass turn-on, and the 0.5 V peak input turns the bypass on. The output fundamental is 1.7 to 2.3 times the 0.5 V peak input, 11 to 12 dB above the small-signal gain. In a 2 µs transient at tt, code 10, on the extracted netlist before the neutralisers, the first period gave -45 dBc at 0.28 V and the stage settled into its higher-gain state from the eighth period on.
 
 The bench runs six periods in steps of 400 ps. It ran ten periods in 20 ps steps before, and the shorter forms were compared with that on the R and C extraction with ``CLM`` by overriding the bench's parameters ``hd3_step`` and ``hd3_periods`` (for example ``signoff sim signoff/vga.toml stage1_hd3 --corner tt,ss_cold,ff_hot --at hd3_step=400p --at hd3_periods=6``). ss_cold has no code at or below -3.0 dB, so ff_hot stands in for it near 0 dB. The largest distance from the earlier form, in dB:
 
@@ -651,37 +651,37 @@ The least margins of this sizing, from ``tanvo loop stage1`` on the schematic an
      - Share phase margin (°), schematic, extracted
      - Share gain margin (dB), schematic, extracted
    * - tt
-     - 86.6 at -0.114, 77.9 at -0.076
-     - 17.5 at -0.076, 16.6 at -0.076
-     - 78.5 at +0.190, 73.0 at +0.190
-     - 37.5 at +0.190, 20.4 at +0.152
+     - 86.6 at -0.114, 87.1 at -0.076
+     - 17.5 at -0.076, 18.0 at +0.190
+     - 78.5 at +0.190, 70.4 at +0.190
+     - 37.5 at +0.190, 23.6 at +0.114
    * - ss_cold
-     - 76.5 at -0.114, 58.7 at -0.114
-     - 17.3 at -0.076, 14.5 at -0.114
-     - 82.3 at -0.038, 77.6 at +0.190
-     - 36.3 at +0.190, 20.6 at +0.114
+     - 76.5 at -0.114, 75.9 at -0.076
+     - 17.3 at -0.076, 17.7 at +0.190
+     - 82.3 at -0.038, 74.1 at +0.190
+     - 36.3 at +0.190, 27.0 at +0.114
    * - ss_hot
-     - 85.2 at -0.076, 71.0 at -0.076
-     - 18.3 at -0.076, 16.7 at -0.114
-     - 76.2 at +0.190, 71.4 at +0.190
-     - 40.7 at +0.190, 20.7 at +0.152
+     - 85.2 at -0.076, 82.0 at +0.190
+     - 18.3 at -0.076, 18.2 at +0.190
+     - 76.2 at +0.190, 68.6 at +0.190
+     - 40.7 at +0.190, 22.2 at +0.152
    * - ff_cold
-     - 90.3 at -0.190, 96.6 at -0.114
-     - 17.0 at -0.190, 17.5 at -0.076
-     - 82.8 at -0.038, 80.4 at -0.038
-     - 35.0 at +0.038, 24.3 at +0.076
+     - 90.3 at -0.190, 99.7 at -0.076
+     - 17.0 at -0.190, 19.2 at -0.076
+     - 82.8 at -0.038, 78.5 at +0.190
+     - 35.0 at +0.038, 26.4 at +0.076
    * - ff_hot
-     - 117.9 at -0.076, 112.6 at +0.190
-     - 19.1 at -0.076, 19.9 at -0.076
-     - 76.9 at +0.190, 72.8 at +0.190
-     - 29.8 at +0.114, 23.2 at +0.114
+     - 117.9 at -0.076, 110.6 at +0.190
+     - 19.1 at -0.076, 20.2 at -0.038
+     - 76.9 at +0.190, 70.7 at +0.190
+     - 29.8 at +0.114, 22.7 at +0.152
 
-Every loop row is met on the schematic and after R and C extraction. Before ``CLM`` the level loop had only 37.9° at ss_cold on the schematic, at y = -0.114, against 58.7° after extraction. The margin came from the wiring. In runs of the loop bench at ss_cold on copies of that schematic netlist with capacitors of the lumped extraction at commit 1c822ef added, those touching ``CMS`` alone gave 58.3°, and of them the coupling of 3.26 fF from ``CMS`` to ``NHD``, the level amplifier's input and output, gave 58.1° by itself, while 10 to 30 fF from ``CMS`` to ``VSS`` gave 37.2° to 37.8°. All of the lumped extraction's capacitance gave 62.0°. That coupling is a Miller capacitance around the level amplifier, so it is now drawn: ``CLM``, the smallest MIM capacitor of the kit at 2 × 2 µm, joins ``CMS`` to ``NHD``. The schematic figures of the table are with it (``tanvo loop stage1``), and so are the extracted ones, where the wiring adds its own coupling. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at every corner but ff_hot after extraction, and at tt, ff_cold and ff_hot on the schematic.
+Every loop row is met on the schematic and after R and C extraction. Before ``CLM`` the level loop had only 37.9° at ss_cold on the schematic, at y = -0.114, against 58.7° after extraction. The margin came from the wiring. In runs of the loop bench at ss_cold on copies of that schematic netlist with capacitors of the lumped extraction at commit 1c822ef added, those touching ``CMS`` alone gave 58.3°, and of them the coupling of 3.26 fF from ``CMS`` to ``NHD``, the level amplifier's input and output, gave 58.1° by itself, while 10 to 30 fF from ``CMS`` to ``VSS`` gave 37.2° to 37.8°. All of the lumped extraction's capacitance gave 62.0°. That coupling is a Miller capacitance around the level amplifier, so it is now drawn: ``CLM``, the smallest MIM capacitor of the kit at 2 × 2 µm, joins ``CMS`` to ``NHD``. The schematic figures of the table are with it (``tanvo loop stage1``), and so are the extracted ones, where the wiring adds its own coupling. ``CLM`` costs step response: after extraction the overshoot of the current step rose from 11.3% to 14.2% at ss_hot, with the step bench in its earlier form, against the row's 15%. The share loop stays below 0 dB at y = -y_max, where it holds the share sources off, at every corner but ff_hot after extraction, and at tt, ff_cold and ff_hot on the schematic.
 
 Figures after extraction
 ------------------------
 
-The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` at commit f0f9b12 on the R and C extraction of this sizing, with the supplies lumped, as the document Extraction describes. A figure that misses its limit is marked. The figures marked as after extraction in the sections above come from Magic's extraction of capacitance alone, before that commit. With capacitance alone the gain at the highest setting was 17.05 dB at ff_hot. The wiring of the pair's sources ``SA`` and ``SB`` degenerates the pair: in an operating point and ac sweep at the highest setting at tt on an earlier build of the same extraction, with either net's resistors removed from a copy of the netlist, the gain at the highest setting rose by 0.33 dB.
+The table gives every stage-1 row at the five locked corners, from ``signoff run signoff/vga.toml`` at commit 243dded on the R and C extraction of this sizing, with the supplies lumped, as the document Extraction describes, and with the benches shortened as the sections above give. A figure that misses its limit is marked. Figures after extraction elsewhere in this description come from the same run where they say so, and otherwise from Magic's extraction of capacitance alone, before commit f0f9b12. With capacitance alone the gain at the highest setting was 17.05 dB at ff_hot. The wiring of the pair's sources ``SA`` and ``SB`` degenerates the pair: in an operating point and ac sweep at the highest setting at tt on an earlier build of the same extraction, with either net's resistors removed from a copy of the netlist, the gain at the highest setting rose by 0.33 dB.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +712,7 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
 
    * - Bandwidth, highest setting (MHz)
      - at least 480
-     - 541
+     - 542
      - 551
      - 398 (missed)
      - 779
@@ -728,34 +728,34 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
 
    * - HD3, lowest setting (dBc)
      - at most -53
-     - -47.6 (missed)
-     - -36.7 (missed)
-     - -67.9
-     - -46.5 (missed)
-     - -59.6
+     - -48.1 (missed)
+     - -37.1 (missed)
+     - -66.6
+     - -47.8 (missed)
+     - -59.7
 
    * - HD3, code 2 (dBc)
      - at most -53
-     - -47.2 (missed)
-     - -35.7 (missed)
-     - -67.7
-     - -41.0 (missed)
-     - -59.9
+     - -47.7 (missed)
+     - -36.4 (missed)
+     - -66.2
+     - -42.0 (missed)
+     - -60.0
 
    * - HD3, near 0 dB (dBc)
      - at most -53
-     - -15.2 at code 12 (missed)
+     - -15.6 at code 12 (missed)
      - no code at or below -3.0 dB (missed)
-     - -16.6 at code 12 (missed)
+     - -18.2 at code 12 (missed)
      - no code at or below -3.0 dB (missed)
-     - -17.3 at code 12 (missed)
+     - -17.6 at code 12 (missed)
 
    * - Gain law, distance from a straight line (dB)
      - at most 0.6
      - 6.44 (missed)
      - 6.71 (missed)
      - 6.11 (missed)
-     - 6.69 (missed)
+     - 6.70 (missed)
      - 6.20 (missed)
 
    * - Output CM error (mV)
@@ -776,11 +776,11 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
 
    * - Current step overshoot (%)
      - at most 15
-     - 10.0
-     - 9.3
-     - 11.3
-     - 10.0
+     - 11.9
+     - 11.8
+     - 14.3
      - 11.5
+     - 12.9
 
    * - Output CM after the current step (mV)
      - at most 50
@@ -792,50 +792,50 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
 
    * - Level loop phase margin (°)
      - at least 45
-     - 78.0
-     - 58.7
-     - 71.0
-     - 96.6
-     - 112.6
+     - 87.1
+     - 75.9
+     - 82.0
+     - 99.7
+     - 110.6
 
    * - Level loop gain margin (dB)
      - at least 10
-     - 16.6
-     - 14.5
-     - 16.7
-     - 17.5
-     - 19.9
+     - 18.0
+     - 17.7
+     - 18.2
+     - 19.2
+     - 20.2
 
    * - Share loop phase margin (°)
      - at least 45
-     - 73.0
-     - 77.6
-     - 71.4
-     - 80.4
-     - 72.8
+     - 70.4
+     - 74.1
+     - 68.6
+     - 78.5
+     - 70.7
 
    * - Share loop gain margin (dB)
      - at least 10
-     - 20.4
-     - 20.6
-     - 20.7
-     - 24.3
-     - 23.2
+     - 23.6
+     - 27.0
+     - 22.2
+     - 26.4
+     - 22.7
 
    * - Code step, largest CM distance (mV)
      - at most 199
-     - 1039 (missed)
-     - 1079 (missed)
-     - 970 (missed)
-     - 1074 (missed)
-     - 943 (missed)
+     - 1031 (missed)
+     - 1073 (missed)
+     - 951 (missed)
+     - 1070 (missed)
+     - 928 (missed)
 
    * - Code step, CM distance after 300 ns (mV)
      - at most 50
-     - 400 (missed)
-     - 940 (missed)
-     - 366 (missed)
-     - 358 (missed)
+     - 408 (missed)
+     - 925 (missed)
+     - 381 (missed)
+     - 347 (missed)
      - 240 (missed)
 
    * - VCM step overshoot (%)
@@ -846,7 +846,7 @@ The table gives every stage-1 row at the five locked corners, from ``signoff run
      - 0
      - 0
 
-The span of the law over the 21 settings is 20.0 to 24.8 dB. Under mismatch, the gain at the highest setting at tt runs from 17.91 to 19.31 dB over the 10 samples of ``stage1_gain_high_mismatch``, against 17.75 to 25.47 dB in the first sizing. The gain at the lowest setting at ss_cold runs from -2.50 to -1.87 dB over the 10 samples of ``stage1_gain_low_mismatch``, which misses -5.0 dB as the nominal does. The layout is 103.7 µm by 145.2 µm with 3 µm supply spines, 14,951 µm² as the sign-off measures it, against 10,958 µm² before the generator's mirrors grew.
+The span of the law over the 21 settings is 20.0 to 24.8 dB. Under mismatch, the gain at the highest setting at tt runs from 17.78 to 18.82 dB over the 10 samples of ``stage1_gain_high_mismatch``, against 17.75 to 25.47 dB in the first sizing. The gain at the lowest setting at ss_cold runs from -2.90 to -1.31 dB over the 10 samples of ``stage1_gain_low_mismatch``, which misses -5.0 dB as the nominal does. Both mismatch rows read the bench ``stage1_ends``, which takes the gain at 1 MHz at the two ends of the control range as ``stage1_ac`` does, from one frequency each. On the schematic at tt (``tanvo sim stage1 --corner tt``) both benches give 18.76 dB and -4.912 dB. The layout is 103.7 µm by 146.6 µm with 3 µm supply spines and ``CLM``, 15,096 µm² as the sign-off measures it, against 10,958 µm² before the generator's mirrors grew.
 
 Open rows
 ---------
@@ -854,7 +854,7 @@ Open rows
 Each missed row stands in the pending list with its best figure. They point at the stage sizing search.
 
 - Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 3.0 dB above its row. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as at commit 5f46ba7, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
-- Gain at the highest setting at ff_hot. The wiring of ``SA`` and ``SB`` costs about 0.6 dB at tt, and a 30 µm bypass in place of 24 µm gave 16.44 dB as well, with 0.83 dB of peaking at ss_hot.
+- Gain at the highest setting at ff_hot. The wiring of ``SA`` and ``SB`` costs about 0.6 dB at tt, and a 30 µm bypass in place of 24 µm gave 16.44 dB as well, with 0.83 dB of peaking at ss_hot, in a sign-off run of ``stage1_ac`` before ``CLM``.
 - Bandwidth at the highest setting. The gain-bandwidth product after R and C extraction at ss_hot is about 3.0 GHz (17.46 dB at 398 MHz). 480 MHz needs 3.6 GHz at that gain, or 3.2 GHz if the gain at ss_hot were brought down to the row's 16.5 dB, which ff_hot's 16.44 dB, already below the row, does not allow without a change in the corner spread. The extracted stage is slower than its schematic (604 MHz there), through the wiring on each output and the junctions of the drawn fingers and dummies.
 - HD3 at tt. The level amplifier at a quarter of its first current costs about 4 dB (see Common-mode loop gain).
 - The code step. The common-mode loops cannot follow a tail current that doubles within 10 ns. The slew of the code, which the gain DAC and the generator will set, and the loops' range are left to the search and to those cells.

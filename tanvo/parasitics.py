@@ -1,18 +1,10 @@
 """Magic's resistance and capacitance extraction, made into the netlist that the sign-off simulates.
 
-The capacitance is that of Magic's lumped extraction of the same layout. With resistance,
-Magic also gives every node of a net's resistor network a capacitance to the substrate,
-marked **FLOATING, which repeats a share of the net's capacitance, so that the sum would
-count it about twice. Those serve only as weights that spread each net's capacitance to
-the supplies over its nodes; capacitance between two signal nets stays between their
-main nodes.
-
-The supplies named on the command line are lumped, each into its main node, and their
-drop is given apart. On every other net a node with at most MOST_NEIGHBOURS neighbours and a time
-constant below TIME_CONSTANT is eliminated by the star-mesh transform, which leaves the
-resistance between the remaining nodes exact, and its capacitance goes to its neighbours
-in proportion to their conductance. The resistance from each net's main node to each of its
-device terminals is then compared with the network as extracted.
+With resistance, Magic gives every node of a net's resistor network a capacitance to the
+substrate, marked **FLOATING, which repeats a share of the net's capacitance, so the sum
+would count it about twice. The capacitance is therefore taken from Magic's lumped
+extraction of the same layout, and the **FLOATING values serve only as weights that spread
+each net's capacitance to the supplies over its nodes.
 """
 
 import argparse

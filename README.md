@@ -57,4 +57,21 @@ The second runs the tests:
 
 ## Sign-off time on two cores
 
-At commit 29fa9a0, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 33 min 17 s, of which the benches on the extracted netlists of stage 1 and the post amplifier (five corners and forty mismatch samples) took 1952 s. At commit 1345694, with stage 1 alone and twenty mismatch samples, it took 29 min 11 s. At commit 5f46ba7, before the loop-gain, code-step and VCM-step benches and the mismatch samples at ss_cold, it took 15 min 48 s.
+At commit 243dded, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 19 min 13 s, of which the benches on the R and C extractions of stage 1 and the post amplifier took 1105 s. At commit 1c822ef, the first on the R and C extraction and with the benches in their earlier form, it took 65 min 28 s, over the CI budget of 60 minutes. At commit 29fa9a0, on capacitance alone, it took 33 min 17 s.
+
+The table gives the seconds of each bench's run at each corner in that run at 243dded, from the times of each run's files in `build/signoff/vga/spec`. Each ngspice run has one thread and two runs share the two cores, so these are CPU seconds. The last column gives the mismatch samples and their seconds together.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Mismatch samples |
+|---|---|---|---|---|---|---|
+| `stage1_ac` | 53 | 58 | 38 | 53 | 49 | |
+| `stage1_ends` | | | | | | 10 at tt, 37 s; 10 at ss_cold, 42 s |
+| `stage1_hd3` | 130 | 129 | 102 | 125 | 107 | |
+| `stage1_step` | 60 | 61 | 52 | 82 | 59 | |
+| `stage1_codestep` | 6 | 5 | 4 | 5 | 4 | |
+| `stage1_law` | 40 | 42 | 29 | 31 | 25 | |
+| `stage1_loop` | 102 | 101 | 70 | 78 | 60 | |
+| `post_ac` | 3 | 6 | 5 | 4 | 5 | 10 at ff_cold, 63 s |
+| `post_hd3` | 35 | 40 | 40 | 37 | 31 | |
+| `post_loop` | 22 | 17 | 16 | 17 | 21 | |
+
+The transient benches were shortened for this budget. Their comparisons with the earlier forms are in the descriptions of stage 1 (HD3 near 0 dB, Common-mode steps) and of the post amplifier (Benches).
