@@ -77,7 +77,11 @@ def main(argv=None):
     parser.add_argument("instance")
     parser.add_argument("feeds", nargs="+", type=feed, metavar="NET=NODE")
     arguments = parser.parse_args(argv)
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / RAWFILE
+    # a rawfile left in the working folder by another run must not stand in for this one
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("tanvo.drop: SIGNOFF_DIR is not set; run it as a bench's post step", file=sys.stderr)
+        return 2
+    path = Path(os.environ["SIGNOFF_DIR"]) / RAWFILE
     try:
         found = drops(read_raw(path.read_text()), arguments.instance, dict(arguments.feeds))
     except OSError as error:

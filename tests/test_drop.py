@@ -76,3 +76,11 @@ def test_command_fails_without_a_rawfile(monkeypatch, tmp_path, capsys):
 def test_feed_must_name_both_sides():
     with pytest.raises(SystemExit):
         drop.main(["xdut", "VDD"])
+
+
+def test_command_needs_the_run_folder(monkeypatch, tmp_path, capsys):
+    (tmp_path / "operating_point.raw").write_text(raw())
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert drop.main(["xdut", "VDD=vdd"]) == 2
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err

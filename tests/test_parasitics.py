@@ -16,11 +16,6 @@ def extractions():
     return read((CASES / "resistance.spice").read_text()), read((CASES / "lumped.spice").read_text())
 
 
-def graph_of(extraction):
-    graph = parasitics.conductance_graph(extraction.resistors, set())
-    return graph
-
-
 def total(capacitors, net=None):
     return sum(farads for a, b, farads in capacitors if net is None or net in (a.split(".")[0], b.split(".")[0]))
 
@@ -44,7 +39,7 @@ def test_reduction_lumps_the_supplies_and_keeps_the_signal_resistance():
     ]
 
     # IN.n0 and IN.n1 go; 10 + 20 + 30 and 10 + 20 + 40 ohm remain
-    graph = graph_of(reduced)
+    graph = parasitics.conductance_graph(reduced.resistors, set())
     assert not {"IN.n0", "IN.n1"} & set(graph)
     found = resistances(graph, {"IN", "IN.t0", "IN.t1", "OUT", "OUT.t0", "OUT.t1"})
     assert found["IN.t0"] == pytest.approx(60) and found["IN.t1"] == pytest.approx(70)
