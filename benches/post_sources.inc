@@ -1,5 +1,7 @@
 * sources of the post-amplifier benches: supplies, references, amplifier bias and the driving stage
-.param vcm=1.2 vocm=0.89 out_level=0.6 vref=0.22 ib0=10u
+* The stage common mode comes from a resistor string on VDD and follows it, while VOCM comes from the
+* tail reference and does not.
+.param vcm={1.2*vdd/1.8} vocm=0.87 out_level=0.6 vref=0.22 ib0=10u
 .csparam out_level={out_level}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}

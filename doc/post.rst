@@ -8,7 +8,7 @@ Circuit
 
 The input pair ``M1A``/``M1B`` (``nfet_01v8``) has one tail at each source, ``MTA`` and ``MTB``. Strips of ``res_high_po`` between the two sources degenerate it, and a MIM capacitor ``CDG`` across the same two nodes bypasses the degeneration above a few hundred megahertz. The zero that it adds sits near the pole of the gain stage's outputs ``XN``/``XP`` and widens the bandwidth without peaking. Each gain-stage output has a ``res_high_po`` load ``RLA``/``RLB`` to VDD beside a PMOS current source ``MPA``/``MPB`` that carries the rest of the tail current.
 
-The followers ``MFA``/``MFB`` (``nfet_01v8_lvt``, bulk on ``VSS``) take ``XN``/``XP`` to ``OUTN``/``OUTP``, with sinks ``MSA``/``MSB``. ``OUTP`` rises with ``INP``.
+The followers ``MFA``/``MFB`` (``nfet_01v8_lvt``) take ``XN``/``XP`` to ``OUTN``/``OUTP``, with sinks ``MSA``/``MSB``. Each follower's bulk is its own source, in a p-well of its own on deep n-well, so its VGS carries no body effect and the gain stage's level sits lower by as much, which leaves the PMOS sources room at a low supply (see Low supply). ``OUTP`` rises with ``INP``.
 
 Two MIM capacitors ``CNA``/``CNB`` cross from each input to the gain-stage output of the same phase (``INP`` to ``XP``), as the thesis's stage 3 does with its cross-coupled devices ("Design of a Variable Gain Amplifier for an Ultra Wideband Receiver", Chapter II, section A.3, and Chapter III, section A.4). Each cancels the Miller part of the input pair's gate-drain capacitance and part of that of the wiring between the inputs and the gain-stage outputs.
 
@@ -30,7 +30,7 @@ Ports
      - 1.8 V and ground, ``VSS`` is the substrate
    * - ``INP``, ``INN``
      - input
-     - differential input at the stage common mode, 1.2 V
+     - differential input at the stage common mode, 1.2 V at a 1.8 V supply, which follows VDD
    * - ``OUTP``, ``OUTN``
      - output
      - differential output, in phase with the input, common mode about 0.6 V
@@ -39,7 +39,7 @@ Ports
      - tail reference voltage, 0.22 V, forced across ``RRF``
    * - ``VOCM``
      - input
-     - CMFB reference, 0.89 V, the mean of the gain stage's level and the output level
+     - CMFB reference, 0.87 V, the mean of the gain stage's level and the output level, which must not follow VDD
    * - ``IB``
      - input current
      - amplifier bias, 10 µA at 27 °C, proportional to absolute temperature
@@ -103,42 +103,48 @@ Both met every row on the schematic. The inductive load had more HD3 margin and 
 Output common mode
 ------------------
 
-The output common mode is 0.6 V, the bottom of the window that the architecture allows (DC plan, Post amplifier). Above the gain stage, the PMOS sources need their VDSAT plus the 0.275 V peak swing of the gain stage's outputs, and at ss_cold the sources' drain sits 0.56 V below VDD with a VDSAT of 0.13 V. A higher output needs a higher gain-stage level at ss_cold. In the follower topology's sizing runs, HD3 at ss_cold fell from -49.7 dBc with the gain stage at 1.253 V to -45.0 dBc at 1.305 V, and holding it at 1.22 V instead of 1.19 V cost 1.1 to 1.3 dB at the hot corners. The input pair is not the limit at ff_hot, where its drain keeps 0.80 V above its source at rest.
+The output common mode is 0.6 V, the bottom of the window that the architecture allows (DC plan, Post amplifier). Above the gain stage, the PMOS sources need their VDSAT plus the 0.275 V peak swing of the gain stage's outputs. At ss_cold their drain now sits 0.61 V below VDD at 1.8 V and 0.51 V below it at 1.71 V, with a VDSAT of 0.13 V. A higher output needs a higher gain-stage level at ss_cold. In the follower topology's sizing runs, HD3 at ss_cold fell from -49.7 dBc with the gain stage at 1.253 V to -45.0 dBc at 1.305 V, and holding it at 1.22 V instead of 1.19 V cost 1.1 to 1.3 dB at the hot corners. The input pair is not the limit at ff_hot, where its drain kept 0.80 V above its source at rest with the earlier, higher level.
 
-The followers' VGS runs from 0.48 V at ff_hot to 0.70 V at ss_cold. Holding the gain stage's level alone would put the output 102 to 110 mV from its level at ss_cold and ff_hot, and holding the output alone moves the gain stage by the whole spread (finding 24 of the architecture's review), so the CMFB holds the mean.
+The followers' VGS runs from 0.42 V at ff_hot to 0.65 V at ss_cold. Holding the gain stage's level alone would put the output about 100 mV from its level at ss_cold and ff_hot, and holding the output alone moves the gain stage by the whole spread (finding 24 of the architecture's review), so the CMFB holds the mean.
 
-.. list-table:: Operating point on the schematic (``tanvo sim post`` deck with the ``post_ac`` sources)
+.. list-table:: Operating point on the schematic (``tanvo sim post --bench post_op``, and with ``--corners benches/crossings.toml`` for 1.71 V)
    :header-rows: 1
 
    * - Corner
      - Gain-stage level (V)
      - Output level (V)
      - Follower VGS (V)
+     - Sources' VSD at 1.8 / 1.71 V (V)
      - ``VR`` (mV)
    * - tt
-     - 1.195
-     - 0.587
-     - 0.608
+     - 1.147
+     - 0.594
+     - 0.553
+     - 0.653 / 0.560
      - 219.0
    * - ss_cold
-     - 1.242
-     - 0.538
-     - 0.704
+     - 1.194
+     - 0.547
+     - 0.647
+     - 0.606 / 0.514
      - 216.6
    * - ss_hot
-     - 1.196
-     - 0.588
-     - 0.608
+     - 1.146
+     - 0.598
+     - 0.549
+     - 0.654 / 0.562
      - 223.0
    * - ff_cold
-     - 1.172
-     - 0.607
-     - 0.565
+     - 1.126
+     - 0.614
+     - 0.513
+     - 0.674 / 0.579
      - 217.2
    * - ff_hot
-     - 1.131
-     - 0.652
-     - 0.479
+     - 1.083
+     - 0.660
+     - 0.424
+     - 0.717 / 0.623
      - 229.4
 
 ``VR``, the top of ``RRF``, misses ``VREF`` by -1.5% to +4.3%, a systematic offset of the error amplifier from the unequal drain voltages of its pair. The tails still follow 1/R.
@@ -165,8 +171,8 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_post.spice`` is written 
      - tails, 13 times ``MND``
    * - ``RD1``, ``RD2``
      - ``res_high_po_0p35``
-     - l = 0.65
-     - degeneration, two strips in parallel, about 0.8 kΩ
+     - l = 0.8
+     - degeneration, two strips in parallel, about 0.88 kΩ
    * - ``CDG``
      - ``cap_mim_m3_1``
      - 13 × 13
@@ -186,7 +192,7 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_post.spice`` is written 
    * - ``MFA``, ``MFB``
      - ``nfet_01v8_lvt``
      - 120 / 0.15, 6
-     - followers, 333 µA each
+     - followers, 333 µA each, bulk on the source
    * - ``MSA``, ``MSB``
      - ``nfet_01v8``
      - 36 / 0.5, 18
@@ -240,7 +246,7 @@ All sizes are in ``design/sizes.toml``, and ``cells/vga_post.spice`` is written 
      - 10 × 10
      - CMFB compensation at ``NCM``
 
-The sizes moved from the schematic given to the reviewer after its review and its first extraction. The reference amplifier went from 2/2 to 8/2 and the tail diode from one finger to three, which cut the supply's spread under mismatch by half, and ``CRF`` restored the reference loop's margin that the larger devices took. The followers carry a quarter less, the PMOS sources went from 280 to 240 µm in 48 fingers, and ``CDG`` and the neutralisers were added, for the bandwidth and the input capacitance after extraction. The first sign-off run on the R and C extraction, with the supplies lumped, took the gain down by about 0.5 dB, to 7.45 dB at ff_cold and to 7.12 dB in one mismatch sample there, so the degeneration strips went from 0.85 µm to 0.65 µm. In the same kind of run, strips of 0.75 µm left one sample of ten at 7.46 dB.
+The sizes moved from the schematic given to the reviewer after its review and its first extraction. The reference amplifier went from 2/2 to 8/2 and the tail diode from one finger to three, which cut the supply's spread under mismatch by half, and ``CRF`` restored the reference loop's margin that the larger devices took. The followers carry a quarter less, the PMOS sources went from 280 to 240 µm in 48 fingers, and ``CDG`` and the neutralisers were added, for the bandwidth and the input capacitance after extraction. The first sign-off run on the R and C extraction, with the supplies lumped, took the gain down by about 0.5 dB, to 7.45 dB at ff_cold and to 7.12 dB in one mismatch sample there, so the degeneration strips went from 0.85 µm to 0.65 µm. In the same kind of run, strips of 0.75 µm left one sample of ten at 7.46 dB. With the followers' bulk on their source the gain rose by about 0.7 dB on the schematic, and the strips went to 0.8 µm, which left it 0.1 to 0.3 dB above where it was.
 
 Benches
 -------
@@ -387,6 +393,212 @@ The rows ``post_gain_mismatch`` and ``post_supply_mismatch`` in the same run gav
 
 Over 20 samples at ff_cold (``signoff sim signoff/vga.toml post_ac --corner ff_cold --samples 20`` at commit f0f9b12) the gain ran from 7.70 to 8.62 dB (σ = 0.23 dB), the supply from 1.86 to 2.05 mA (σ = 0.055 mA) and the output level within 21.6 mV of 0.6 V.
 
+Low supply
+----------
+
+At 1.71 V the stage common mode follows VDD from its resistor string, to 1.14 V, and ``VOCM`` does not, as the top level will supply them (architecture, Bias and references). The benches take both so, through ``vcm`` and ``vocm`` in ``benches/post_sources.inc``. The CMFB holds the mean of the gain stage's level and the output level from ground, so the whole drop of VDD comes off the PMOS sources ``MPA``/``MPB``. As signed off at commit c6d0383, with the followers' bulk on ``VSS``, the sources kept 0.47 V at ss_cold and 1.71 V at rest (``post_op``), and at the swing peak they came near the edge of saturation.
+
+Each lever below was applied alone to a copy of the schematic of commit c6d0383 and run through the ``post_ac`` and ``post_hd3`` benches at both supplies and the five locked corners. The bandwidths are schematic figures, which the R and C extraction takes down by about 40% at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - HD3 at 1.71 V, tt / ss_cold / ss_hot / ff_cold / ff_hot (dBc)
+     - Least HD3 at 1.8 V (dBc)
+     - What breaks
+   * - none, as signed off at commit c6d0383
+     - -45.2 / -41.6 / -42.3 / -48.7 / -46.9
+     - -48.1
+     - HD3 at 1.71 V
+   * - ``VOCM`` at 0.87 V
+     - -47.7 / -44.9 / -44.7 / -50.8 / -48.1
+     - -48.4
+     - HD3 at 1.71 V
+   * - ``VOCM`` = VDD - 0.91 V
+     - -52.2 / -52.5 / -48.3 / -55.1 / -48.8
+     - -48.1
+     - output level 148 mV from 0.6 V at ss_cold and 1.71 V
+   * - output level 0.53 V (``VOCM`` 0.82 V)
+     - -51.6 / -51.1 / -48.0 / -54.3 / -49.1
+     - -47.1
+     - HD3 at ff_hot and 1.8 V, 0.1 dB from its row on the schematic
+   * - sources 480/0.35 µm
+     - -49.7 / -47.2 / -46.6 / -52.9 / -49.7
+     - -49.7
+     - HD3 at ss_hot, and bandwidth 392 MHz at ss_hot against 555 MHz
+   * - sources 480/0.35 µm, ``VOCM`` 0.86 V
+     - -52.3 / -51.2 / -48.8 / -55.3 / -50.6
+     - -49.2
+     - bandwidth 390 MHz at ss_hot against 555 MHz
+   * - followers' bulk on their source, ``VOCM`` 0.85 V
+     - -53.4 / -53.4 / -50.5 / -55.6 / -50.8
+     - -49.1
+     - gain 9.70 dB at ss_hot and 1.71 V, 0.2 dB over its window
+   * - the same with ``VOCM`` 0.87 V and 0.8 µm strips, as built
+     - -53.9 / -53.0 / -50.7 / -56.4 / -52.1
+     - -50.5
+     - nothing
+
+Raising the sources' room with their width or by lowering ``VOCM`` trades it against the bandwidth, the output level or HD3 at 1.8 V. With each follower's bulk on its own source, the follower's VGS falls by 52 to 59 mV over the corners, and the gain stage's level by 48 mV, while the output stays within 10 mV of where it was. The followers then lose their body effect, and the gain rises by about 0.7 dB, which the longer degeneration strips return. ``VOCM`` at 0.87 V centres the output level between ss_cold and ff_hot.
+
+After R and C extraction every row of the post amplifier holds at 1.71 V, where the sign-off runs its rows ``post_gain_low_supply``, ``post_bandwidth_low_supply``, ``post_hd3_low_supply``, ``post_output_swing_low_supply``, ``post_output_cm_low_supply`` and the four loop-margin rows at every locked corner (see Results after extraction).
+
+Crossings
+---------
+
+The crossings study runs the benches at the supply 5% low and high and at the crossed corners of the architecture (Verification, Crossings), listed in ``benches/crossings.toml``. The figures below are from ``tanvo sim post --bench post_ac --bench post_hd3 --corners benches/crossings.toml --cells build/rc/vga_post.spice`` and ``tanvo loop post`` with the same options, on the R and C extraction of commit COMMIT, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Input capacitance (fF)
+     - HD3 (dBc)
+     - Output level from 0.6 V (mV)
+     - Supply (mA)
+     - CMFB margins (deg / dB)
+     - Reference margins (deg / dB)
+   * - tt, 1.71 V
+     - 8.84
+     - 436
+     - 49.8
+     - -54.3
+     - 7.4
+     - 1.71
+     - 60.4 / 14.3
+     - 63.4 / 16.8
+   * - ss_cold, 1.71 V
+     - 8.83
+     - 484
+     - 43.6
+     - -54.5
+     - 54.6
+     - 1.57
+     - 58.7 / 14.0
+     - 61.7 / 17.4
+   * - ss_hot, 1.71 V
+     - 8.89
+     - 342
+     - 46.8
+     - -50.6
+     - 1.7
+     - 1.57
+     - 58.0 / 13.1
+     - 64.7 / 16.7
+   * - ff_cold, 1.71 V
+     - 8.28
+     - 537
+     - 55.1
+     - -58.4
+     - 9.3
+     - 1.90
+     - 63.7 / 15.9
+     - 63.3 / 17.4
+   * - ff_hot, 1.71 V
+     - 8.47
+     - 393
+     - 55.8
+     - -50.5
+     - 58.3
+     - 1.93
+     - 63.0 / 14.9
+     - 69.2 / 17.5
+   * - ss_cold, 1.89 V
+     - 8.83
+     - 499
+     - 43.4
+     - -55.9
+     - 51.2
+     - 1.62
+     - 58.6 / 14.1
+     - 60.4 / 17.1
+   * - ff_hot, 1.89 V
+     - 8.31
+     - 425
+     - 55.8
+     - -47.05
+     - 63.3
+     - 2.15
+     - 62.2 / 14.9
+     - 74.5 / 17.2
+   * - sf, -40 °C
+     - 8.69
+     - 508
+     - 49.8
+     - -54.6
+     - 0.2
+     - 1.76
+     - 60.7 / 14.9
+     - 61.6 / 17.6
+   * - sf, 125 °C
+     - 8.68
+     - 368
+     - 51.3
+     - -48.9
+     - 50.6
+     - 1.75
+     - 59.8 / 13.9
+     - 64.2 / 16.6
+   * - fs, -40 °C
+     - 8.80
+     - 515
+     - 49.1
+     - -58.5
+     - 51.8
+     - 1.72
+     - 61.0 / 14.9
+     - 61.9 / 16.6
+   * - fs, 125 °C
+     - 9.06
+     - 389
+     - 49.9
+     - -53.1
+     - 4.1
+     - 1.90
+     - 59.7 / 13.8
+     - 78.9 / 18.0
+   * - ss, -40 °C, low R and C
+     - 8.64
+     - 534
+     - 51.8
+     - -57.8
+     - 58.6
+     - 2.02
+     - 63.5 / 15.8
+     - 64.3 / 18.8
+   * - ss, 125 °C, low R and C
+     - 8.69
+     - 398
+     - 52.8
+     - -51.3
+     - 9.0
+     - 2.02
+     - 63.0 / 15.0
+     - 67.6 / 17.9
+   * - ff, -40 °C, high R and C
+     - 8.45
+     - 507
+     - 46.7
+     - -55.5
+     - 19.5
+     - 1.52
+     - 58.8 / 14.3
+     - 59.1 / 15.8
+   * - ff, 125 °C, high R and C
+     - 8.48
+     - 370
+     - 48.7
+     - -49.4
+     - 69.1
+     - 1.63
+     - 57.3 / 13.1
+     - 68.8 / 16.0
+
+Every row holds at every crossing. The least margin is HD3 at ff_hot and 1.89 V, -47.05 dBc against -47 dBc, where the stage common mode rises with VDD to 1.26 V while the CMFB holds the gain stage's level, so the input pair's drain comes nearest its source. This is the edge that case P5 of the design review finds with an input common mode 50 mV high.
+
 The split
 ---------
 
@@ -395,9 +607,9 @@ The measured window of 8.15 to 8.55 dB after extraction keeps the architecture's
 Layout
 ------
 
-``layout/vga_post.tcl`` draws the cell with the library of ``layout/lib.tcl``. The input pair (``M1A M1B M1B M1A``), the followers and the PMOS sources are common-centroid rows with a dummy at each end, and the sinks are a common-centroid pair of lines. Every transistor and resistor group sits in its own guard ring. The gain stage's loads, sources and sense resistors face the input pair, the followers and their sinks across one channel, so ``XN`` and ``XP`` stay short, and the input pair sits near the left edge, where the ``INP`` and ``INN`` pins are. The supply spines at the cell's edges are 3 µm wide. The cell measures 134.6 × 95.9 µm.
+``layout/vga_post.tcl`` draws the cell with the library of ``layout/lib.tcl``. The input pair (``M1A M1B M1B M1A``) and the PMOS sources are common-centroid rows with a dummy at each end, and the sinks are a common-centroid pair of lines. Every transistor and resistor group sits in its own guard ring. The followers cannot share a well, since each one's bulk is its own output, so each sits with a dummy at either end in an isolated group: its p-tap ring on the output lies inside an n-well ring on VDD over a deep n-well. The sinks lie between the two, which keeps the deep n-wells farther apart than the 6.3 µm that the kit requires. The gain stage's loads, sources and sense resistors face the input pair, the followers and their sinks across one channel, so ``XN`` and ``XP`` stay short, and the input pair sits near the left edge, where the ``INP`` and ``INN`` pins are. The supply spines at the cell's edges are 3 µm wide. The cell measures 144.9 × 100.4 µm.
 
 Open points
 -----------
 
-The review's cases P1, P2 and P5 stand (see the design review). At 1.71 V HD3 falls to -40.3 dBc at ss_cold on the schematic, because the CMFB holds the gain stage's level and the supply drop comes off the PMOS sources. ``VOCM`` must come from a reference that does not follow VDD. An input common mode 50 mV high leaves HD3 at -46.8 dBc at ff_hot. The supply crossings belong to the crossings study, which is pending.
+Case P5 of the design review stands: an input common mode 50 mV high leaves HD3 at the edge of its row at ff_hot, and a supply 5% high comes as near. ``VOCM`` must come from a reference that does not follow VDD, which the bias cell's pending row carries.

@@ -19,6 +19,8 @@ namespace eval layout {
     variable well_margin 40
     variable ring_width 66
     variable ring_margin 70
+    variable isolation 330
+    variable isolation_overlap 80
     variable resistor_margin 120
     variable resistor_pitch 240
     variable resistor_jog 120
@@ -499,10 +501,10 @@ proc layout::group {name list args} {
     variable entries
     variable options
     if {$name in $groups} {error "group $name is declared twice"}
-    set given [dict create -segment 5 -lines 1 -coverage 50 -flip {} -mirror 0]
+    set given [dict create -segment 5 -lines 1 -coverage 50 -flip {} -mirror 0 -isolated 0]
     foreach word $args {
-        if {$word eq "-mirror"} {
-            dict set given -mirror 1
+        if {$word in {-mirror -isolated}} {
+            dict set given $word 1
         } elseif {[info exists key]} {
             dict set given $key $word
             unset key
@@ -690,9 +692,13 @@ proc layout::build_mos {name count} {
     variable ring_width
     variable ring_margin
     variable device_gap
+    variable isolation
     lassign [mos_pieces $name $count] lines bulk
     set kinds [lsort -unique [lmap piece [concat {*}$lines] {kind [dict get $piece model]}]]
     if {[llength $kinds] != 1} {error "group $name mixes nmos and pmos"}
+    set isolated [dict get $options($name) -isolated]
+    if {$isolated && $kinds ne "nmos"} {error "group $name: only NMOS groups are isolated"}
+    set frame [expr {$isolated ? $isolation : 0}]
 
     set plans {}
     foreach pieces $lines {
@@ -706,7 +712,7 @@ proc layout::build_mos {name count} {
     }
 
     # columns
-    set inner [expr {$well_margin + $ring_width + $ring_margin}]
+    set inner [expr {$frame + $well_margin + $ring_width + $ring_margin}]
     set lefts {}
     set x $inner
     for {set column 0} {$column < [llength [lindex $plans 0]]} {incr column} {
@@ -771,15 +777,16 @@ proc layout::build_mos {name count} {
     check_columns $name $terminals
     if {$kinds eq "pmos"} {rect nwell 0 0 $width $height}
     return [dict create cell ${cell}_$name width $width height $height terminals $terminals \
-                ring [expr {$kinds eq "pmos" ? "n" : "p"}] net $bulk]
+                ring [expr {$kinds eq "pmos" ? "n" : "p"}] net $bulk \
+                inset [expr {$frame + $well_margin}] isolated $isolated]
 }
 
 proc layout::mos_only {name} {
     variable options
     set given $options($name)
     if {[dict get $given -lines] != 1 || [dict get $given -coverage] != 50
-        || [dict get $given -flip] ne ""} {
-        error "group $name: -lines, -coverage and -flip are for MOS groups"
+        || [dict get $given -flip] ne "" || [dict get $given -isolated]} {
+        error "group $name: -lines, -coverage, -flip and -isolated are for MOS groups"
     }
 }
 
@@ -834,7 +841,7 @@ proc layout::build_resistors {name} {
     }
     check_columns $name $terminals
     return [dict create cell ${cell}_$name width $width height $height terminals $terminals \
-                ring p net $bulk]
+                ring p net $bulk inset $well_margin isolated 0]
 }
 
 # The plates fill the space below the exits, so a capacitor leaves only upwards.
@@ -876,23 +883,23 @@ proc layout::build_capacitors {name} {
         }
     }
     return [dict create cell ${cell}_$name width $width height $height terminals $terminals \
-                ring {} net {}]
+                ring {} net {} inset $well_margin isolated 0]
 }
 
 # A tap ring of diffusion, licon, li, mcon and metal1 just inside the group's
-# well margin, with a via1 at each corner for ties upwards or downwards.
+# well margin, or inside its isolation frame, with a via1 at each corner for ties
+# upwards or downwards.
 proc layout::draw_ring {group} {
-    variable well_margin
-    variable ring_width
     dict with group {}
     if {$ring eq ""} {error "group $cell takes no guard ring"}
+    open_cell $cell
+    return [tap_ring $ring $net $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]]
+}
+
+proc layout::tap_ring {ring net x0 y0 x1 y1} {
+    variable ring_width
     set diffusion [expr {$ring eq "p" ? "psd" : "nsd"}]
     set contact [expr {$ring eq "p" ? "psc" : "nsc"}]
-    set x0 $well_margin
-    set y0 $well_margin
-    set x1 [expr {$width - $well_margin}]
-    set y1 [expr {$height - $well_margin}]
-    open_cell $cell
     foreach side [list \
         [list $x0 $y0 $x1 [expr {$y0 + $ring_width}]] \
         [list $x0 [expr {$y1 - $ring_width}] $x1 $y1] \
@@ -927,6 +934,34 @@ proc layout::draw_ring {group} {
     return $ties
 }
 
+# An isolated NMOS group sits in its own p-well on deep n-well, so that its bulk
+# can be a signal.  The n-well ring overlaps the deep n-well's edge by 0.4 um
+# outside and 1.03 um inside (nwell.5a), and its tap ring ties it to the high supply.
+proc layout::draw_isolation {group} {
+    variable supplies
+    variable well_margin
+    variable isolation
+    variable isolation_overlap
+    variable ring_width
+    dict with group {}
+    open_cell $cell
+    set x0 $well_margin
+    set y0 $well_margin
+    set x1 [expr {$width - $well_margin}]
+    set y1 [expr {$height - $well_margin}]
+    foreach side [list \
+        [list $x0 $y0 $x1 $isolation] \
+        [list $x0 [expr {$height - $isolation}] $x1 $y1] \
+        [list $x0 $y0 $isolation $y1] \
+        [list [expr {$width - $isolation}] $y0 $x1 $y1]] {
+        rect nwell {*}$side
+    }
+    rect dnwell [expr {$x0 + $isolation_overlap}] [expr {$y0 + $isolation_overlap}] \
+        [expr {$x1 - $isolation_overlap}] [expr {$y1 - $isolation_overlap}]
+    set tap [expr {$well_margin + ($isolation - $well_margin - $ring_width) / 2}]
+    return [tap_ring n [lindex $supplies 0] $tap $tap [expr {$width - $tap}] [expr {$height - $tap}]]
+}
+
 proc layout::build_groups {} {
     variable netlist
     variable groups
@@ -959,6 +994,12 @@ proc layout::build_groups {} {
     foreach name $rings {
         set group [dict get $built $name]
         dict set built $name terminals [concat [dict get $group terminals] [draw_ring $group]]
+    }
+    foreach name $groups {
+        set group [dict get $built $name]
+        if {![dict get $group isolated]} continue
+        if {$name ni $rings} {error "isolated group $name needs a guard ring to tie its p-well"}
+        dict set built $name terminals [concat [dict get $group terminals] [draw_isolation $group]]
     }
     return $built
 }

@@ -15,7 +15,9 @@ layout::run vga_post cells/vga_post.spice build/gds/vga_post.gds {
     layout::group degeneration $strips -segment 5
     layout::group sources {dummy MPA MPB MPB MPA dummy} -lines 2
     layout::group loads {RLA RLB} -segment 5
-    layout::group followers {dummy MFA MFB MFB MFA dummy}
+    # each follower's bulk is its source, so each sits in its own isolated p-well
+    layout::group followers_a {dummy MFA dummy} -isolated
+    layout::group followers_b {dummy MFB dummy} -isolated
     layout::group sinks {dummy MSA MSB MSB MSA dummy} -lines 2 -coverage 25
 
     # tail reference, bias and CMFB
@@ -29,7 +31,7 @@ layout::run vga_post cells/vga_post.spice build/gds/vga_post.gds {
     layout::group neutralisers {CNA CNB CDG}
     layout::group compensation {CCM CRF}
 
-    foreach group {input tail_a tail_b degeneration sources loads followers sinks
+    foreach group {input tail_a tail_b degeneration sources loads followers_a followers_b sinks
                    reference_resistor reference_input reference_load bias
                    amplifier_input amplifier_load sense} {
         layout::guard_ring $group
@@ -37,7 +39,7 @@ layout::run vga_post cells/vga_post.spice build/gds/vga_post.gds {
 
     layout::row down {compensation amplifier_load amplifier_input}
     layout::row down {sense loads sources} -back {VDD NCM SX}
-    layout::row up {neutralisers input degeneration tail_a followers sinks} -back {VSS ND}
+    layout::row up {neutralisers input degeneration tail_a followers_a sinks followers_b} -back {VSS ND}
     layout::row up {tail_b reference_resistor reference_input reference_load bias} -back {VSS ND}
 }
 }

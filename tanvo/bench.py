@@ -28,7 +28,7 @@ BENCHES = {
     },
     "post": {
         "cells": ["cells/vga_post.spice"],
-        "benches": ["benches/post_ac.sp", "benches/post_hd3.sp", "benches/post_cin_hand.sp"],
+        "benches": ["benches/post_ac.sp", "benches/post_hd3.sp", "benches/post_op.sp", "benches/post_cin_hand.sp"],
         "loop": {"deck": "benches/post_loop.sp", "cell": "vga_post", "nets": {"cmfb": "NCM", "reference": "NRF"}},
     },
 }
@@ -38,13 +38,13 @@ class BenchError(Error):
     pass
 
 
-def corners(names=None):
-    found = {corner.name: corner for corner in kit.corners(LIMITS)}
+def corners(names=None, path=LIMITS):
+    found = {corner.name: corner for corner in kit.corners(path)}
     if not names:
         return list(found.values())
     unknown = [name for name in names if name not in found]
     if unknown:
-        raise BenchError(f"no corner {unknown[0]} in {LIMITS} (corners: {', '.join(found)})")
+        raise BenchError(f"no corner {unknown[0]} in {path} (corners: {', '.join(found)})")
     return [found[name] for name in names]
 
 
@@ -69,23 +69,27 @@ def parameters(pairs):
     return "".join(line + "\n" for line in lines)
 
 
-def simulate(name, corner_names, folder, workers=None, overrides=None, only=None, samples=None):
+def simulate(name, corner_names, folder, workers=None, overrides=None, only=None, samples=None,
+             corners_path=LIMITS, cells=None):
     """{(bench, corner): figures} for the benches of a block, or those named in only, at the given corners.
 
     With samples, each bench runs that many times under the kit's mismatch
     models, with seeds 1 to samples, and the value is a list of figures.
+    Corners come from corners_path, and cells, when given, replace the
+    block's schematic netlists.
     """
     entry = block(name)
+    netlists = cells or entry["cells"]
     extra = parameters(overrides)
     decks = [deck for deck in entry["benches"] if only is None or Path(deck).stem in only]
     if only is not None and len(decks) != len(set(only)):
         raise BenchError(f"{name} has no bench {sorted(set(only) - {Path(deck).stem for deck in decks})[0]}")
     seeds = [None] if samples is None else list(range(1, samples + 1))
     jobs, keys = [], []
-    for corner in corners(corner_names):
+    for corner in corners(corner_names, corners_path):
         for deck in decks:
             bench = Path(deck).stem
-            body = spice.bench_body(deck, entry["cells"]) + extra
+            body = spice.bench_body(deck, netlists) + extra
             for seed in seeds:
                 run = bench if seed is None else f"{bench}_seed{seed}"
                 jobs.append(spice.Job(body, Path(folder) / corner.name / run, corner, seed=seed, post=post_for(deck)))
@@ -114,11 +118,11 @@ def spread(runs):
     }
 
 
-def law(name, corner_names, folder, workers=None):
+def law(name, corner_names, folder, workers=None, corners_path=LIMITS):
     """{corner: [(y, gain in dB)]} from the gain-law bench."""
     entry = block(name)
     body = spice.bench_body(entry["law"], entry["cells"])
-    chosen = corners(corner_names)
+    chosen = corners(corner_names, corners_path)
     jobs = [spice.Job(body, Path(folder) / corner.name / "law", corner) for corner in chosen]
     return {
         corner.name: law_points(values, f"the gain-law run at {corner.name}")

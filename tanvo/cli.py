@@ -65,7 +65,7 @@ def add_netlist(parser):
 
 def run_benches(arguments):
     results = bench.simulate(arguments.block, arguments.corner, arguments.folder, arguments.workers, arguments.param,
-                             arguments.bench, arguments.samples)
+                             arguments.bench, arguments.samples, arguments.corners, arguments.cells)
     for (name, corner), found in results.items():
         if arguments.samples is None:
             print(f"{corner} {name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in sorted(found.items())))
@@ -92,9 +92,16 @@ def samples_count(text):
 
 def add_runs(parser, what, folder):
     parser.add_argument("block", help=f"the block whose {what}, such as stage1")
-    parser.add_argument("--corner", action="append", help="a corner of the limits file (repeat it); default: every corner")
+    parser.add_argument("--corner", action="append", help="a corner of the corners file (repeat it); default: every corner")
+    parser.add_argument("--corners", type=Path, default=bench.LIMITS,
+                        help="the file whose [[corner]] entries are run, such as benches/crossings.toml; default: %(default)s")
     parser.add_argument("--workers", type=count, default=None, help="parallel ngspice runs; default: the cores")
     parser.add_argument("--folder", type=Path, default=Path(folder), help="default: %(default)s")
+
+
+def add_cells(parser):
+    parser.add_argument("--cells", action="append", type=Path, metavar="NETLIST",
+                        help="run on this netlist of the block's cell instead of its schematic, such as an extracted one (repeat it)")
 
 
 def add_sim(parser):
@@ -102,11 +109,12 @@ def add_sim(parser):
     parser.add_argument("--param", action="append", metavar="NAME=VALUE", help="override a bench parameter, such as vcm=1.3 (repeat it)")
     parser.add_argument("--bench", action="append", help="run only this bench, such as stage1_load (repeat it); default: every bench")
     parser.add_argument("--samples", type=samples_count, default=None, help="mismatch samples with seeds 1 to N, printed as their spread")
+    add_cells(parser)
     parser.set_defaults(handler=run_benches)
 
 
 def run_law(arguments):
-    found = bench.law(arguments.block, arguments.corner, arguments.folder, arguments.workers)
+    found = bench.law(arguments.block, arguments.corner, arguments.folder, arguments.workers, arguments.corners)
     print("corner    span (dB)   largest distance from a straight line (dB)")
     for corner, points in found.items():
         span, error = law.straight_line_error([y for y, _ in points], [gain for _, gain in points])
@@ -140,7 +148,8 @@ def setting_rows(loop, setting, width=6):
 
 
 def run_loop(arguments):
-    found = loopbench.run(arguments.block, arguments.corner, arguments.folder, arguments.workers)
+    found = loopbench.run(arguments.block, arguments.corner, arguments.folder, arguments.workers, arguments.corners,
+                          arguments.cells)
     width = max([6] + [len(loop) for loops in found.values() for loop in loops])
     for corner, loops in found.items():
         print(f"{corner}")
@@ -149,19 +158,21 @@ def run_loop(arguments):
             for setting in settings:
                 print("\n".join(setting_rows(loop, setting, width)))
         print()
-    print(f"corner    {'loop':{width}} least phase margin   least gain margin    settings that do not cross 0 dB")
+    named = max([9] + [len(corner) for corner in found])
+    print(f"{'corner':{named}} {'loop':{width}} least phase margin   least gain margin    settings that do not cross 0 dB")
     for corner, loops in found.items():
         for loop, settings in loops.items():
             worst = loopgain.worst(settings)
             phase = f"{worst['pm_deg']:.1f} deg at {worst['pm_y']:+.3f}" if "pm_deg" in worst else "none"
             gain = f"{worst['gm_db']:.1f} dB at {worst['gm_y']:+.3f}" if "gm_db" in worst else "none"
             missed = ", ".join(f"{setting.y:+.3f}" for setting in settings if not setting.crosses)
-            print(f"{corner:9} {loop:{width}} {phase:20} {gain:20} {missed or '-'}")
+            print(f"{corner:{named}} {loop:{width}} {phase:20} {gain:20} {missed or '-'}")
     return 0
 
 
 def add_loop(parser):
     add_runs(parser, "loop-gain runs", "build/loop")
+    add_cells(parser)
     parser.set_defaults(handler=run_loop)
 
 

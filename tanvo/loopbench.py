@@ -30,11 +30,11 @@ def bench_body(loop, netlists, folder):
     return spice.bench_body(loop["deck"], [*netlists, copy])
 
 
-def run(name, corner_names, folder, workers=None):
-    """{corner: {loop: [Setting in y order]}} from the loop-gain bench on the block's schematic."""
-    cells = bench.block(name)["cells"]
+def run(name, corner_names, folder, workers=None, corners_path=bench.LIMITS, cells=None):
+    """{corner: {loop: [Setting in y order]}} from the loop-gain bench on the block's schematic, or on cells."""
+    cells = cells or bench.block(name)["cells"]
     loop = entry(name)
-    chosen = bench.corners(corner_names)
+    chosen = bench.corners(corner_names, corners_path)
     jobs = []
     for corner in chosen:
         place = Path(folder) / corner.name

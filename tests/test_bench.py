@@ -3,6 +3,7 @@ import pytest
 from tanvo import bench
 from tanvo.bench import BenchError
 from tanvo.law import LawError
+from tanvo.spice import SpiceError
 
 
 def test_unknown_block_fails():
@@ -78,3 +79,40 @@ def test_samples_run_with_seeds_one_to_n(monkeypatch, tmp_path):
     found = bench.simulate("stage1", ["tt"], tmp_path, only=["stage1_load"], samples=3)
     assert seen == [1, 2, 3]
     assert found == {("stage1_load", "tt"): [{"load_ua": 1.0}, {"load_ua": 2.0}, {"load_ua": 3.0}]}
+
+
+def test_crossings_corners_are_read(monkeypatch, tmp_path):
+    seen = []
+
+    def run_many(jobs, workers):
+        seen.extend((job.corner.name, job.corner.process, job.corner.vdd) for job in jobs)
+        return [{"gain_db": 8.5} for _ in jobs]
+
+    monkeypatch.setattr(bench.spice, "run_many", run_many)
+    bench.simulate("post", ["ss_cold_1v71", "fs_hot"], tmp_path, only=["post_ac"], corners_path="benches/crossings.toml")
+    assert seen == [("ss_cold_1v71", "ss", 1.71), ("fs_hot", "fs", 1.8)]
+
+
+def test_a_locked_corner_is_not_a_crossing():
+    with pytest.raises(BenchError, match="no corner tt in benches/crossings.toml"):
+        bench.corners(["tt"], "benches/crossings.toml")
+
+
+def test_given_cells_replace_the_schematic(monkeypatch, tmp_path):
+    extracted = tmp_path / "vga_post.spice"
+    extracted.write_text(".subckt vga_post VDD VSS INP INN OUTP OUTN VREF VOCM IB\n* extracted stand-in\n.ends vga_post\n")
+    bodies = []
+
+    def run_many(jobs, workers):
+        bodies.extend(job.body for job in jobs)
+        return [{"gain_db": 8.5} for _ in jobs]
+
+    monkeypatch.setattr(bench.spice, "run_many", run_many)
+    bench.simulate("post", ["tt"], tmp_path / "runs", only=["post_ac"], cells=[extracted])
+    assert f'.include "{extracted.resolve()}"' in bodies[0]
+    assert "cells/vga_post.spice" not in bodies[0]
+
+
+def test_missing_cells_fail(tmp_path):
+    with pytest.raises(SpiceError, match="vga_post.spice does not exist"):
+        bench.simulate("post", ["tt"], tmp_path, only=["post_ac"], cells=[tmp_path / "vga_post.spice"])

@@ -96,3 +96,10 @@ def test_unknown_block_fails(capsys):
 @pytest.mark.parametrize("count", ["1", "0", "ten"])
 def test_sim_refuses_a_sample_count_below_two(count):
     assert usage_status(["sim", "stage1", "--samples", count]) == 2
+
+
+@pytest.mark.parametrize("command", ["sim", "loop", "law"])
+def test_missing_corners_file_fails(command, tmp_path, capsys):
+    missing = tmp_path / "crossings.toml"
+    assert cli.main([command, "post" if command != "law" else "stage1", "--corners", str(missing), "--folder", str(tmp_path)]) == 1
+    assert f"{missing}: no such file" in capsys.readouterr().err

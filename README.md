@@ -48,6 +48,7 @@ The second runs the tests:
 | `tanvo netlist [--check]` | writes `cells/*.spice` from the sizes file, or compares them with it |
 | `tanvo sizes check` | reads and checks the sizes file |
 | `tanvo sim BLOCK [--corner C] [--param NAME=VALUE] [--bench B] [--samples N]` | runs the benches of `stage1` or `post` on the schematic, or N mismatch samples of them printed as their spread |
+| `tanvo sim post --corners benches/crossings.toml --cells build/rc/vga_post.spice` | the same at the corners of the crossings study (the supply 5% low and high, the crossed processes and the opposite passive corners), here on the extracted netlist; `tanvo loop` takes both options too |
 | `tanvo law stage1` | gain against the control input y at 21 settings and every corner, with its span and its distance from a straight line |
 | `tanvo loop BLOCK [--corner C] [--workers N]` | phase and gain margins of each loop at every corner, cut at its amplifier output: the stage-1 level and share loops at 11 settings of y, the post amplifier's CMFB and tail-reference loops |
 | `make layouts` | draws every cell into `build/gds/` |
