@@ -36,17 +36,17 @@ build/rc/%/magic.spice: build/gds/%.gds layout/extract.tcl
 	mv build/rc/$*/$*.magic.spice $@
 
 build/rc/%.spice: build/rc/%/magic.spice tanvo/parasitics.py
-	$(PYTHON) -m tanvo.parasitics $< build/rc/$*/$*.lumped.spice $* $@ --supplies $(SUPPLIES) $(REDUCTION_$*)
+	$(PYTHON) -m tanvo.parasitics $< build/rc/$*/$*.lumped.spice $* $@ --supplies $(SUPPLIES) $(REDUCTION_$*) --wells build/gds/$*.wells
 
 # Every resistor as extracted, and every node with the supplies lumped, for the
 # comparison in doc/extraction.rst. ngspice takes minutes on the first.
 full-extraction: $(EXTRACTED:.spice=.full.spice) $(EXTRACTED:.spice=.kept.spice)
 
 build/rc/%.full.spice: build/rc/%/magic.spice tanvo/parasitics.py
-	$(PYTHON) -m tanvo.parasitics $< build/rc/$*/$*.lumped.spice $* $@ --supplies $(SUPPLIES) --keep-supplies --keep-nodes
+	$(PYTHON) -m tanvo.parasitics $< build/rc/$*/$*.lumped.spice $* $@ --supplies $(SUPPLIES) --keep-supplies --keep-nodes --wells build/gds/$*.wells
 
 build/rc/%.kept.spice: build/rc/%/magic.spice tanvo/parasitics.py
-	$(PYTHON) -m tanvo.parasitics $< build/rc/$*/$*.lumped.spice $* $@ --supplies $(SUPPLIES) --keep-nodes
+	$(PYTHON) -m tanvo.parasitics $< build/rc/$*/$*.lumped.spice $* $@ --supplies $(SUPPLIES) --keep-nodes --wells build/gds/$*.wells
 
 main: all
 	$(PYTHON) -m tanvo.cli sim stage1 --corner tt

@@ -13,6 +13,7 @@ Flow
 - The capacitance is that of the lumped extraction. With resistance, Magic also gives every node of a resistor network a capacitance to the substrate, marked ``**FLOATING``, which repeats a share of the net's capacitance: for stage 1 they sum to 1155 fF, against 1053 fF for the whole lumped extraction. Those capacitances serve only as weights that spread each net's capacitance to the supplies over the net's nodes. Capacitance between two signal nets stays between their main nodes.
 - The resistors are Magic's. A node with at most a given number of neighbours and a time constant below 1 ps is eliminated by the star-mesh transform, which leaves the resistance between the remaining nodes exact, and its capacitance goes to its neighbours in proportion to their conductance. The resistance from each net's main node to each of its device terminals is then compared with the network as extracted, and a change of more than one part in 10\ :sup:`6` is an error. A net of more than 1500 nodes is compared with its complete elimination instead of a dense solve.
 - Stage 1's supplies are lumped, each into its main node, and their drop is given below. The post amplifier keeps its supplies' resistance.
+- Magic gives an isolated p-well only 120 aF/µm² of area capacitance to its deep n-well, against 262 aF/µm² for the junction at tt and 1.2 V of reverse bias, and nothing for its sides. The layout script writes each isolated p-well's net, the net of its n-well, and its area and perimeter inside the n-well ring to ``build/gds/CELL.wells``, and a capacitor between the two nets adds the rest of the junction. The junction is that of the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` at the output common mode, 1.2 V below VDD, taken at ss, where the kit makes it 21% larger than at tt and largest among the locked corners, since the sign-off reads only fixed capacitors. Each of the post amplifier's two p-wells (205.8 µm², 64.9 µm) gets 62.9 fF on top of Magic's 24.7 fF. A test compares the formula with the kit's diode in ngspice at tt and ss within 2%.
 
 The pieces of a net are named ``NET__tN`` at a device terminal and ``NET__nN`` elsewhere, so a bench that probes ``v(xdut.NET)`` reads the net's main node. The loop-gain command cuts a net with pieces at the drains and sources on it, and the pieces they sit on become the load side together.
 

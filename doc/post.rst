@@ -447,7 +447,7 @@ After R and C extraction every row of the post amplifier holds at 1.71 V, where 
 Crossings
 ---------
 
-The crossings study runs the benches at the supply 5% low and high and at the crossed corners of the architecture (Verification, Crossings), listed in ``benches/crossings.toml``. The figures below are from ``tanvo sim post --bench post_ac --bench post_hd3 --corners benches/crossings.toml --cells build/rc/vga_post.spice`` and ``tanvo loop post`` with the same options, on the R and C extraction of commit COMMIT, outside CI.
+The crossings study runs the benches at the supply 5% low and high and at the crossed corners of the architecture (Verification, Crossings), listed in ``benches/crossings.toml``. The figures below are from ``tanvo sim post --bench post_ac --bench post_hd3 --corners benches/crossings.toml --cells build/rc/vga_post.spice`` and ``tanvo loop post`` with the same options, on the R and C extraction of commit 93bc865, outside CI.
 
 .. list-table::
    :header-rows: 1

@@ -46,6 +46,7 @@ namespace eval layout {
     variable generated {}
     variable pieces_drawn {}
     variable net_points {}
+    variable wells {}
     variable shapes_of
     array set entries {}
     array set options {}
@@ -943,8 +944,12 @@ proc layout::draw_isolation {group} {
     variable isolation
     variable isolation_overlap
     variable ring_width
+    variable wells
     dict with group {}
     open_cell $cell
+    set across [expr {$width - 2 * $isolation}]
+    set up [expr {$height - 2 * $isolation}]
+    lappend wells [list $net [lindex $supplies 0] [expr {$across * $up}] [expr {2 * ($across + $up)}]]
     set x0 $well_margin
     set y0 $well_margin
     set x1 [expr {$width - $well_margin}]
@@ -1627,6 +1632,19 @@ proc layout::write_net_points {path} {
     close $handle
 }
 
+# Magic extracts no junction between an isolated p-well and its deep n-well, so
+# the p-well's area and perimeter, bounded by the inner edge of its n-well ring,
+# are written for the extraction to add it.
+proc layout::write_wells {path} {
+    variable wells
+    set handle [open $path w]
+    foreach well $wells {
+        lassign $well net supply area perimeter
+        puts $handle [format "%s %s %.4f %.3f" $net $supply [expr {$area / 40000.0}] [expr {$perimeter / 200.0}]]
+    }
+    close $handle
+}
+
 # Magic ends a batch run with status 0 after an error, so errors are caught,
 # printed and turned into exit status 1, with no GDS left behind.
 proc layout::run {name netlist_path gds body} {
@@ -1634,7 +1652,7 @@ proc layout::run {name netlist_path gds body} {
     variable supplies
     set cell $name
     if {[catch {
-        file delete -force $gds [file rootname $gds].nets
+        file delete -force $gds [file rootname $gds].nets [file rootname $gds].wells
         units internal
         snap internal
         open_cell $name
@@ -1645,6 +1663,7 @@ proc layout::run {name netlist_path gds body} {
         file mkdir [file dirname $gds]
         gds write $gds
         write_net_points [file rootname $gds].nets
+        write_wells [file rootname $gds].wells
         puts [format "%s: %.3f x %.3f um" $name [expr {$width / 200.0}] [expr {$height / 200.0}]]
     } message]} {
         puts stderr "$name: $message"

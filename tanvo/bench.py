@@ -1,12 +1,14 @@
 """The cells' benches, run on their schematic netlists outside the sign-off."""
 
 import statistics
+import tomllib
 from pathlib import Path
 
 from tanvo import Error, fourier, kit, spice
 from tanvo.law import points as law_points
 
 LIMITS = Path("signoff/vga.limits.toml")
+SIGNOFF = Path("signoff/vga.toml")
 
 BENCHES = {
     "stage1": {
@@ -58,6 +60,24 @@ def post_for(deck):
     return fourier.figures if "fourier " in Path(deck).read_text() else None
 
 
+def signoff_options(path=SIGNOFF):
+    """The sign-off's ngspice options as an .options line, for runs on its extracted netlists.
+
+    Their sense resistors leave nodes that only the options' shunt resistance gives
+    a dc path, so an operating point found without it varies from run to run.
+    """
+    try:
+        with Path(path).open("rb") as stream:
+            options = tomllib.load(stream).get("spice", {}).get("options")
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: not valid TOML ({error})") from None
+    if not isinstance(options, str) or not options.strip():
+        raise BenchError(f"{path} gives no [spice] options")
+    return f".options {options.strip()}\n"
+
+
 def parameters(pairs):
     """.param lines for NAME=VALUE pairs, which override the bench's own, since the last one wins."""
     lines = []
@@ -80,7 +100,7 @@ def simulate(name, corner_names, folder, workers=None, overrides=None, only=None
     """
     entry = block(name)
     netlists = cells or entry["cells"]
-    extra = parameters(overrides)
+    extra = parameters(overrides) + (signoff_options() if cells else "")
     decks = [deck for deck in entry["benches"] if only is None or Path(deck).stem in only]
     if only is not None and len(decks) != len(set(only)):
         raise BenchError(f"{name} has no bench {sorted(set(only) - {Path(deck).stem for deck in decks})[0]}")

@@ -32,13 +32,15 @@ def bench_body(loop, netlists, folder):
 
 def run(name, corner_names, folder, workers=None, corners_path=bench.LIMITS, cells=None):
     """{corner: {loop: [Setting in y order]}} from the loop-gain bench on the block's schematic, or on cells."""
+    given = bool(cells)
     cells = cells or bench.block(name)["cells"]
     loop = entry(name)
     chosen = bench.corners(corner_names, corners_path)
     jobs = []
+    extra = bench.signoff_options() if given else ""
     for corner in chosen:
         place = Path(folder) / corner.name
-        jobs.append(spice.Job(bench_body(loop, cells, place), place, corner))
+        jobs.append(spice.Job(bench_body(loop, cells, place) + extra, place, corner))
     return {
         corner.name: sweep(values, job.folder, loop["nets"])
         for corner, job, values in zip(chosen, jobs, spice.run_many(jobs, workers))

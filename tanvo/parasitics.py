@@ -25,6 +25,26 @@ MOST_NEIGHBOURS = 8
 RESISTANCE_TOLERANCE = (1e-6, 1e-6)
 DENSE_NODES = 1500
 
+# The junction of an isolated p-well with its deep n-well, from the kit's model
+# sky130_fd_pr__model__parasitic__diode_pw2dn at tt, in F/um2 and F/um at 0 V.
+WELL_AREA = 3.824e-16
+WELL_AREA_GRADING = (0.58758, 0.33982)
+WELL_PERIMETER = 3.743e-16
+WELL_PERIMETER_GRADING = (0.5348, 0.23357)
+
+# The sign-off reads only plain capacitors, so the junction is written at ss, its
+# largest among the locked corners: the kit's sw_pw_dnw_cj there over its tt value.
+# Temperature moves it by under 2% at -40 and 125 C, since its grading potentials
+# fall as its zero-bias values rise.
+WELL_SLOW = 0.0004631 / 0.0003824
+
+# the output common mode, 0.6 V, below a 1.8 V supply
+WELL_REVERSE = 1.2
+
+# Magic's sky130 extraction already gives the p-well over deep n-well an area
+# capacitance of 120 aF/um2 to the n-well's net.
+MAGIC_WELL_AREA = 120e-18
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 
@@ -41,6 +61,7 @@ class Extraction:
     resistors: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     floating: list = field(default_factory=list)
+    junctions: list = field(default_factory=list)
 
 
 def value(text, where):
@@ -308,6 +329,41 @@ def reduce(extraction, lumped_extraction, supplies, lump=True, tolerance=RESISTA
     return result, count, largest
 
 
+def wells(text, ports):
+    """(p-well net, n-well net, farads) for each isolated p-well, from lines of both nets, area (um2) and perimeter (um).
+
+    The capacitance is the junction's at ss and the output common mode, less the share that Magic has extracted.
+    """
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise ParasiticsError(f"line {number}: cannot read {line.strip()!r}")
+        anode, cathode = words[:2]
+        for net in (anode, cathode):
+            if net not in ports:
+                raise ParasiticsError(f"line {number}: {net} is no port of the cell")
+        try:
+            area, perimeter = float(words[2]), float(words[3])
+        except ValueError:
+            raise ParasiticsError(f"line {number}: cannot read {line.strip()!r}") from None
+        if not (area > 0 and perimeter > 0 and math.isfinite(area) and math.isfinite(perimeter)):
+            raise ParasiticsError(f"line {number}: a p-well of {words[2]} um2 and {words[3]} um")
+        found.append((anode, cathode, WELL_SLOW * well_capacitance(area, perimeter) - MAGIC_WELL_AREA * area))
+    return found
+
+
+def well_capacitance(area, perimeter, reverse=WELL_REVERSE):
+    """The p-well to deep n-well junction's capacitance in farads at a reverse bias in volts."""
+    potential, grading = WELL_AREA_GRADING
+    bottom = WELL_AREA * area * (1 + reverse / potential) ** -grading
+    potential, grading = WELL_PERIMETER_GRADING
+    side = WELL_PERIMETER * perimeter * (1 + reverse / potential) ** -grading
+    return bottom + side
+
+
 def spice_name(node):
     return node.replace(".", "__")
 
@@ -320,6 +376,8 @@ def write(extraction, cell, what):
         lines.append(f"Rw{number} {spice_name(a)} {spice_name(b)} {ohms:.6g}")
     for number, (a, b, farads) in enumerate(extraction.capacitors):
         lines.append(f"Cw{number} {spice_name(a)} {spice_name(b)} {farads * 1e15:.6g}f")
+    for number, (a, b, farads) in enumerate(extraction.junctions):
+        lines.append(f"Cwell{number} {a} {b} {farads * 1e15:.6g}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -334,6 +392,7 @@ def main(argv=None):
     parser.add_argument("--keep-supplies", action="store_true", help="keep the supplies' resistance")
     parser.add_argument("--keep-nodes", action="store_true", help="eliminate no node")
     parser.add_argument("--most-neighbours", type=int, default=MOST_NEIGHBOURS, metavar="N")
+    parser.add_argument("--wells", type=Path, help="the layout's isolated p-wells, whose junctions are added")
     arguments = parser.parse_args(argv)
     try:
         extraction = read(arguments.extracted.read_text())
@@ -346,12 +405,23 @@ def main(argv=None):
     except ParasiticsError as error:
         print(f"{arguments.extracted}: {error}", file=sys.stderr)
         return 1
+    if arguments.wells:
+        try:
+            reduced.junctions = wells(arguments.wells.read_text(), reduced.ports)
+        except OSError as error:
+            print(f"cannot read {error.filename}: {error.strerror}", file=sys.stderr)
+            return 1
+        except ParasiticsError as error:
+            print(f"{arguments.wells}: {error}", file=sys.stderr)
+            return 1
 
     what = "Magic's R and C extraction"
     if not arguments.keep_supplies:
         what += f" with {' and '.join(arguments.supplies)} lumped"
     if count:
         what += f", {count} quick nodes eliminated"
+    if reduced.junctions:
+        what += f", the junctions of {len(reduced.junctions)} isolated p-wells added"
     arguments.output.write_text(write(reduced, arguments.cell, what))
     print(
         f"{arguments.cell}: {len(extraction.resistors)} resistors reduced to {len(reduced.resistors)}, "

@@ -111,6 +111,33 @@ def test_given_cells_replace_the_schematic(monkeypatch, tmp_path):
     bench.simulate("post", ["tt"], tmp_path / "runs", only=["post_ac"], cells=[extracted])
     assert f'.include "{extracted.resolve()}"' in bodies[0]
     assert "cells/vga_post.spice" not in bodies[0]
+    assert ".options klu rshunt=1e12\n" in bodies[0]
+
+
+def test_schematic_runs_take_no_signoff_options(monkeypatch, tmp_path):
+    bodies = []
+
+    def run_many(jobs, workers):
+        bodies.extend(job.body for job in jobs)
+        return [{"gain_db": 8.5} for _ in jobs]
+
+    monkeypatch.setattr(bench.spice, "run_many", run_many)
+    bench.simulate("post", ["tt"], tmp_path, only=["post_ac"])
+    assert ".options klu" not in bodies[0]
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no such file"),
+    ("[spice]\noptions = \"\"\n", "gives no \\[spice\\] options"),
+    ("[vars]\nextraction = \"\"\n", "gives no \\[spice\\] options"),
+    ("[spice\n", "not valid TOML"),
+])
+def test_missing_signoff_options_fail(text, reason, tmp_path):
+    path = tmp_path / "vga.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError, match=reason):
+        bench.signoff_options(path)
 
 
 def test_missing_cells_fail(tmp_path):

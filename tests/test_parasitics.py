@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tanvo import parasitics
+from tanvo import kit, parasitics, spice
 from tanvo.parasitics import ParasiticsError, read, reduce, resistances
 
 CASES = Path(__file__).parent / "cases" / "parasitics"
@@ -159,3 +159,54 @@ def test_planted_weak_mesh_is_caught(tmp_path):
     lumped = planted.read((CASES / "lumped.spice").read_text())
     with pytest.raises(planted.ParasiticsError, match="moves the resistance to IN.t"):
         planted.reduce(extraction, lumped, ["VDD", "VSS"])
+
+
+@pytest.mark.parametrize("process, factor", [("tt", 1.0), ("ss", parasitics.WELL_SLOW)])
+def test_well_junction_against_the_kit_diode(process, factor, tmp_path):
+    corner = kit.Corner(name=process, process=process, vdd=1.8, temp=27.0)
+    body = "\n".join([
+        "vn n 0 dc 1.8",
+        "vp p 0 dc 0.6 ac 1",
+        "x1 p n sky130_fd_pr__model__parasitic__diode_pw2dn area=205.816 perim=64.87",
+        ".control",
+        "ac lin 1 1e6 1e6",
+        "let c_ff = abs(imag(i(vp)))/(2*pi*1e6)*1e15",
+        "print c_ff",
+        ".endc",
+    ]) + "\n"
+    simulated = spice.run(body, tmp_path, corner)["c_ff"]
+    assert factor * parasitics.well_capacitance(205.816, 64.87) * 1e15 == pytest.approx(simulated, rel=0.02)
+
+
+def test_wells_add_the_slow_junction_less_the_magic_share():
+    found = parasitics.wells("OUTN VDD 205.816 64.870\n\nOUTP VDD 100 40\n", ["VDD", "VSS", "OUTP", "OUTN"])
+    assert [(a, b) for a, b, _ in found] == [("OUTN", "VDD"), ("OUTP", "VDD")]
+    slow = parasitics.WELL_SLOW * parasitics.well_capacitance(205.816, 64.87)
+    assert found[0][2] == pytest.approx(slow - 120e-18 * 205.816)
+    assert found[0][2] == pytest.approx(62.9e-15, rel=0.01)
+
+
+def test_no_wells_add_nothing():
+    assert parasitics.wells("", ["VDD"]) == []
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("OUTN VDD 205.8", "cannot read"),
+    ("OUTN VDD area 64.87", "cannot read"),
+    ("OUTX VDD 205.8 64.87", "OUTX is no port"),
+    ("OUTN VDD 0 64.87", "a p-well of 0 um2"),
+    ("OUTN VDD 205.8 -1", "a p-well of 205.8 um2 and -1 um"),
+])
+def test_garbled_wells_fail(line, reason):
+    with pytest.raises(ParasiticsError, match=reason):
+        parasitics.wells(line + "\n", ["VDD", "OUTN"])
+
+
+def test_command_fails_on_a_missing_wells_file(tmp_path, capsys):
+    output = tmp_path / "pair.spice"
+    status = parasitics.main(
+        [str(CASES / "resistance.spice"), str(CASES / "lumped.spice"), "pair", str(output), "--supplies", "VDD", "VSS",
+         "--wells", str(tmp_path / "pair.wells")]
+    )
+    assert status == 1 and "cannot read" in capsys.readouterr().err
+    assert not output.exists()
