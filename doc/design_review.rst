@@ -257,11 +257,11 @@ One reviewer, given the architecture, findings 3, 10, 12, 15 and 18 to 24 and th
    * - P1
      - At VDD = 1.71 V the CMFB still holds the gain stage's level near 1.24 V, so the whole drop comes off the PMOS sources. HD3 fell to -42.0 dBc at ss_cold and -42.9 dBc at ss_hot.
      - blocks HD3 at the supply crossings
-     - Open. On the cell as built, schematic, HD3 at 1.71 V is -40.3 dBc at ss_cold, -41.2 dBc at ss_hot and -43.7 dBc at tt, since its PMOS sources are smaller. A ``VOCM`` that follows VDD left -46.2 dBc at ss_hot in the reviewer's runs, because a lower gain-stage level squeezes the input pair's drain instead. The locked corners are at 1.8 V. Listed under the crossings study in ``signoff/pending``.
+     - Mended. Each follower's bulk is on its source, in an isolated p-well on deep n-well, which lowers the gain stage's level by 48 mV, with ``VOCM`` at 0.87 V and degeneration strips of 0.8 µm (see the description of the post amplifier, Low supply). After R and C extraction HD3 at 1.71 V is -50.5 dBc at worst, at ff_hot, against -41.6 dBc at ss_cold on the schematic before, with the stage common mode following VDD. Rows ``post_hd3_low_supply`` and ``post_gain_low_supply`` and the other rows at 1.71 V, met at every locked corner in the sign-off run at commit 907fc6e.
    * - P2
      - A ``VOCM`` that follows VDD, as one from a string off VDD does, puts the output common mode 105.7 mV from its level at ss_cold and 1.71 V.
      - blocks the output CM row at the supply crossings
-     - Open. The post amplifier's ``VOCM`` must come from a reference that does not follow VDD, a rule carried by the bias cell's pending row.
+     - Mended in the benches, open for the bias cell. At 1.71 V the benches hold ``VOCM`` at 0.87 V and let the stage common mode follow VDD, and the output level stays within 58.3 mV of 0.6 V after R and C extraction (row ``post_output_cm_low_supply``). The bias cell must supply such a ``VOCM``, a rule carried by its pending row.
    * - P3
      - Under mismatch the supply spread by σ = 0.20 mA at ff_cold, and 5 of 20 samples exceeded 2.88 mA. The reference amplifier (2/2 devices) gave ``VR`` a σ of 12 mV, and the tail diode was one 2 µm finger.
      - degrades the supply row
@@ -269,11 +269,11 @@ One reviewer, given the architecture, findings 3, 10, 12, 15 and 18 to 24 and th
    * - P4
      - Mismatch and a 1.71 V supply together took the gain to 7.44 dB at ff_cold (one seed of 20).
      - degrades the gain window
-     - Partly mended by P3 and by the shorter degeneration strips. Over 20 samples at ff_cold and 1.8 V after R and C extraction the gain runs from 7.70 to 8.62 dB. Row ``post_gain_mismatch``. The 1.71 V case is not run again.
+     - Mended by P3 and the degeneration strips. Over 20 samples at ff_cold after R and C extraction, at commit 907fc6e, the gain runs from 7.66 to 8.70 dB at 1.8 V and from 7.71 to 8.70 dB at 1.71 V. Row ``post_gain_mismatch``, at 1.8 V.
    * - P5
      - An input common mode 50 mV high leaves HD3 at -47.09 dBc at ff_hot.
      - degrades HD3
-     - Open. On the cell as built, schematic, it is -46.8 dBc at ff_hot and -47.1 dBc at ss_hot. The stage common mode is held within 50 mV by stage 2's output common-mode row, so this is the edge of the window that stage 2 must keep.
+     - Open. With the followers' bulk on their source, at commit 93bc865, it is -47.3 dBc at ff_hot on the schematic and -46.76 dBc after extraction (case V1). The stage common mode is held within 50 mV by stage 2's output common-mode row, so this is the edge of the window that stage 2 must keep. Listed under the crossings study in ``signoff/pending``.
 
 The reviewer found the following held on the schematic given to the reviewer: the swing (±0.92 V of differential output at ss_cold), the supply at ±5% apart from HD3, the input common mode at 1.15 V, the crossed corners sf and fs at 1.8 V, the loop margins at 1.71 and 1.89 V and at the crossed corners, steps of ``VOCM`` (2.4 to 3.6% overshoot), start-up from a VDD ramp at every corner with no second operating point, and HD3 under mismatch at 1.8 V. The reviewer did not run the extracted netlist, a stage-2 driver, noise or PSRR.
 
@@ -307,3 +307,38 @@ A review of commit 79dd113 found both drawn cells signed off on capacitance alon
      - misleads a search on the schematic
      - Mended. The margin came from 3.26 fF of wiring from ``CMS`` to ``NHD``, across the level amplifier (see the description of stage 1, Common-mode loop gain). ``CLM``, a 2 × 2 µm MIM capacitor, now joins the two. At ss_cold the level loop has 76.5° and 17.3 dB on the schematic (``tanvo loop stage1``) and 75.9° and 17.7 dB after R and C extraction, in the sign-off run at commit 243dded. The current step's overshoot rose from 11.3% to 14.2% at ss_hot with the bench as it was, against 15%, and reads 14.3% with its 2 ns steps.
 
+Post amplifier at the low supply
+--------------------------------
+
+One reviewer, given the post amplifier with its followers' bulk on their source, ``VOCM`` at 0.87 V and 0.8 µm degeneration strips (commit 93bc865), tried to break it by simulation on the schematic and on the R and C extraction. The extraction then gained the p-well junctions (case V3), and the figures in the status column are from commit 907fc6e where a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 46
+
+   * - #
+     - Case found
+     - Severity
+     - Status
+   * - V1
+     - With the input common mode 50 mV high, HD3 after extraction is -46.76 dBc at ff_hot and 1.8 V, -46.54 dBc at sf and 125 °C, and -43.72 dBc at ff_hot and 1.89 V. The input common mode follows VDD while the gain stage's level is held against a fixed ``VOCM``, so the input pair runs out of drain room at ff_hot.
+     - degrades HD3 at the edge of the stage common-mode window
+     - Open, as case P5. ``VOCM`` at 0.88 V gains about 0.4 dB at ff_hot and 1.89 V but costs 0.8 dB at ss_hot and 1.71 V, and input pairs of 24 to 30 µm or 0.22 to 0.25 µm long gained nothing there on the schematic. Stage 2's output common-mode row bounds the input, and the case is listed under the crossings study in ``signoff/pending``.
+   * - V2
+     - HD3 at ff_hot and 1.89 V is -47.05 dBc after extraction, and 2 of 20 mismatch samples on the schematic reach -46.65 and -46.73 dBc.
+     - the supply crossing fails under mismatch
+     - Open. On the extraction at commit 907fc6e (``tanvo sim post --bench post_hd3 --corners benches/crossings.toml --corner ff_hot_1v89 --cells build/rc/vga_post.spice --samples 20``), 11 of 20 samples miss the row, from -47.65 to -45.62 dBc with a mean of -46.87 dBc, while the nominal run gives -47.06 dBc. The cause is that of V1. The crossings study runs nominal corners, and this case is listed under it in ``signoff/pending``.
+   * - V3
+     - Magic extracts only 24.7 fF between each isolated p-well and its deep n-well, where the kit's junction is about 72 fF at tt. With the junctions as diodes, the bandwidth at ss_hot and 1.71 V fell from 342.1 to 327.0 MHz.
+     - overstates the bandwidth margin
+     - Mended. The layout script writes each isolated p-well's area and perimeter, and the extraction adds the rest of the junction at ss, 62.9 fF a side (see Extraction, Flow). The bandwidth is 340 MHz at ss_hot and 331 MHz at ss_hot and 1.71 V in the sign-off run at commit 907fc6e.
+   * - V4
+     - The extracted cell has a differential output offset of -33.3 mV at tt without mismatch, -23.1 mV before the change. The tails' sources sit at unequal heights on ``VSS``, 25.65 mV for ``MTA`` against 20.69 mV for ``MTB`` at tt, since ``MTA`` shares its row with the followers and the sinks. Over 20 samples at ff_cold and 1.71 V the offset runs from -64.4 to +5.6 mV.
+     - uses trim range
+     - Open. The trim range must be derived with the extracted post amplifier, which the trim step's pending row carries. Drawing ``MTA`` and ``MTB`` as one common-centroid group, or giving them equal ``VSS`` straps, would remove it.
+   * - V5
+     - ``tanvo sim --cells`` ran the extracted netlist without the sign-off's ``klu rshunt=1e12``, so nodes of the sense strips had no dc path and the operating point came from a transient, with supply and level figures about 1% apart between runs.
+     - misleads runs on the extraction
+     - Mended. ``tanvo sim`` and ``tanvo loop`` add the options of ``signoff/vga.toml`` to every run on a netlist given with ``--cells``, and at the five corners at 1.71 V they give the sign-off's figures.
+
+The reviewer found the following held: every crossing of ``benches/crossings.toml`` on the extraction, power-up and power-down from VDD ramps of 10 ns to 100 µs at every locked corner and 1.71 and 1.89 V on the schematic with the junctions as diodes, and on the extraction at two corners, with one operating point and no forward-biased p-well, the gain over 20 samples at ff_cold and 1.71 V (7.71 to 8.70 dB), HD3 over 20 samples at ff_hot and 1.71 V on the schematic (-50.67 dBc at worst), recovery from overloads of up to 17 times full scale within 11 ns, the CMFB margins with the junctions, supply ripple, and leakage of 0.18 nA per p-well at 125 °C. The reviewer did not run the sign-off itself, HD3 under mismatch on the extraction, mismatch at tt or ss_hot and 1.71 V on the extraction, gradients between the two p-wells, noise or a stage-2 driver. In the reviewer's ramp runs the kit's level-3 ``pw2dn`` diode left a constant 30.5 µA after a step, which looked like a second operating point. The extraction adds a capacitor, since the sign-off's comparison of the extracted netlist with the schematic admits no device that the schematic lacks.

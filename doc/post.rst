@@ -251,7 +251,7 @@ The sizes moved from the schematic given to the reviewer after its review and it
 Benches
 -------
 
-Every bench drives the inputs at 1.2 V through a copy of stage 1's output impedance at its highest setting: a Norton source with 1.65 kΩ in series with 260 nH, and 150 fF across both, on each side. The network was fitted to the stage-1 schematic at tt from 1 MHz to 3 GHz, less the 54 fF per side that the architecture gives for the load stage's input (Budgets, Bandwidth). ``VREF``, ``VOCM`` and ``IB`` come from ideal sources.
+Every bench drives the inputs at the stage common mode through a copy of stage 1's output impedance at its highest setting: a Norton source with 1.65 kΩ in series with 260 nH, and 150 fF across both, on each side. The network was fitted to the stage-1 schematic at tt from 1 MHz to 3 GHz, less the 54 fF per side that the architecture gives for the load stage's input (Budgets, Bandwidth). The stage common mode is 1.2 V scaled with VDD, as from the top level's resistor string. ``VREF``, ``VOCM`` and ``IB`` come from ideal sources, ``VOCM`` at 0.87 V whatever the supply.
 
 - ``post_ac`` gives the supply current and the output level at the operating point, the gain at 1 MHz and the -3 dB bandwidth from the input pins to the differential output, the peaking, and the input capacitance per side at 300 MHz from the admittance of one input under the differential drive.
 - ``post_hd3`` scales a 20 MHz tone from the small-signal gain, then twice from the fundamental of a transient, to 1.01 Vpp at the output, so that the swing row is met by a converged run and HD3 is read at no less than 1.00 Vpp. Each transient runs two periods in 100 ps steps, and the fundamental and third harmonic are read over the last period. The tone is capped at 1 V peak, so a stage that clips ends the search with its swing below the row. The bench ran four periods in 50 ps steps before. On the R and C extraction at commit 1c822ef (``signoff sim signoff/vga.toml post_hd3 --corner tt,ss_hot,ff_hot --at hd3_step=200p,100p,50p --at hd3_periods=2,3,4``, in two runs that together cover the combinations below) the shorter forms agree with the longer within 0.07 dB. Steps of 200 ps put the fundamental of ``fourier`` 0.4% from that of the bench's own projection, which a test holds within 0.3% on the behavioural stand-in, so the bench takes 100 ps:
@@ -280,6 +280,7 @@ Every bench drives the inputs at 1.2 V through a copy of stage 1's output impeda
        - -48.52
        - -48.48
 - ``post_loop`` (run as the command ``python3 -m tanvo.loopbench post``) cuts ``NCM`` and ``NRF`` and gives the return ratio of each loop by Middlebrook's double injection, as stage 1's loop bench does.
+- ``post_op`` gives the gain stage's level, the output level, the followers' VGS, the PMOS sources' VSD and ``VR`` at the operating point.
 - ``post_cin_hand`` is run by ``tanvo sim post`` on the schematic only, since it names devices.
 
 Tests on a behavioural stand-in with a known pole, Miller capacitance, third-order term and clip hold the ac and hd3 benches.
@@ -287,12 +288,12 @@ Tests on a behavioural stand-in with a known pole, Miller capacitance, third-ord
 Input capacitance from the device capacitances
 ----------------------------------------------
 
-``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the formula gives 24.9 fF against 25.9 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.59 and Ad = Ax = 3.22. A test holds the two within 15%. Without the neutralisers the formula gives 58.4 fF. After extraction the figure is 22 to 29 fF higher than on the schematic (``tanvo sim post --bench post_ac``), mostly the wiring of ``INP`` and ``INN``.
+``post_cin_hand`` biases copies of the input device at the operating point of ``M1A`` and reads its gate-source, gate-drain and gate-bulk capacitances at 300 MHz, and a copy of the neutraliser. It then forms Cgs(1 − As) + Cgd(1 + Ad) + Cgb + Cn(1 − Ax), with As, Ad and Ax the gains at 1 MHz from ``INP`` to ``SA``, ``XN`` and ``XP``, and compares it with the admittance figure of the same run. At tt on the schematic (``tanvo sim post --bench post_cin_hand --corner tt``) the formula gives 25.5 fF against 25.1 fF, with Cgs = 34.2 fF, Cgd = 8.7 fF, Cgb = 7.8 fF, Cn = 15.1 fF, As = 0.60 and Ad = Ax = 3.07. A test holds the two within 15%. Without the neutralisers the formula gives 56.7 fF. After extraction the figure is 22 to 29 fF higher than on the schematic (``tanvo sim post --bench post_ac``), mostly the wiring of ``INP`` and ``INN``.
 
 Results after extraction
 ------------------------
 
-Every row at every corner, from ``signoff run signoff/vga.toml`` at commit 243dded on the R and C extraction with the supplies' resistance kept, as the document Extraction describes.
+Every row at every corner, from ``signoff run signoff/vga.toml`` at commit 907fc6e on the R and C extraction with the supplies' resistance kept and the p-well junctions added, as the document Extraction describes. Where two figures are given, the first is at 1.8 V and the second at 1.71 V, from the rows with the suffix ``_low_supply``. Peaking, input capacitance and supply current have rows at 1.8 V only.
 
 .. list-table::
    :header-rows: 1
@@ -306,18 +307,18 @@ Every row at every corner, from ``signoff run signoff/vga.toml`` at commit 243dd
      - ff_hot
    * - Gain at 1 MHz (dB)
      - 7.5 to 9.5
-     - 8.55
-     - 8.49
-     - 8.50
-     - 8.15
-     - 8.19
+     - 8.75 / 8.84
+     - 8.79 / 8.84
+     - 8.79 / 8.89
+     - 8.25 / 8.29
+     - 8.34 / 8.47
    * - Bandwidth (MHz)
      - at least 320
-     - 400
-     - 436
-     - 325
-     - 481
-     - 381
+     - 431 / 423
+     - 478 / 470
+     - 340 / 331
+     - 526 / 521
+     - 396 / 382
    * - Peaking (dB)
      - at most 1
      - 0.00
@@ -327,71 +328,71 @@ Every row at every corner, from ``signoff run signoff/vga.toml`` at commit 243dd
      - 0.00
    * - Input capacitance (fF)
      - at most 60
-     - 50.8
-     - 45.0
-     - 47.4
-     - 55.8
-     - 56.2
+     - 50.1
+     - 43.7
+     - 46.6
+     - 55.5
+     - 55.9
    * - HD3 at 1.01 Vpp (dBc)
      - -47 or better
-     - -50.9
-     - -51.0
-     - -48.7
-     - -53.1
-     - -48.5
+     - -54.3 / -54.3
+     - -56.1 / -54.5
+     - -51.8 / -50.6
+     - -56.2 / -58.4
+     - -50.0 / -50.5
    * - Output swing (Vpp)
      - at least 1.0
-     - 1.01
-     - 1.01
-     - 1.01
-     - 1.01
-     - 1.01
+     - 1.01 / 1.01
+     - 1.01 / 1.01
+     - 1.01 / 1.01
+     - 1.01 / 1.01
+     - 1.01 / 1.01
    * - Output level from 0.6 V (mV)
      - at most 100
-     - 11.0
-     - 60.2
-     - 9.0
-     - 8.7
-     - 54.4
+     - 4.8 / 7.4
+     - 52.7 / 54.7
+     - 0.1 / 1.7
+     - 13.5 / 9.1
+     - 61.2 / 58.3
    * - Supply (mA)
      - at most 2.88
-     - 1.77
+     - 1.76
+     - 1.60
      - 1.61
-     - 1.62
-     - 1.97
-     - 2.03
+     - 1.95
+     - 2.02
    * - CMFB phase margin (deg)
      - at least 45
-     - 60.5
-     - 59.0
-     - 58.2
-     - 63.8
-     - 62.9
+     - 60.1 / 60.2
+     - 58.4 / 58.6
+     - 57.6 / 57.8
+     - 63.5 / 63.6
+     - 62.5 / 62.8
    * - CMFB gain margin (dB)
      - at least 10
-     - 14.8
-     - 14.5
-     - 13.7
-     - 16.4
-     - 15.4
+     - 14.3 / 14.2
+     - 14.0 / 13.9
+     - 13.1 / 13.0
+     - 16.0 / 15.9
+     - 14.9 / 14.8
    * - Reference phase margin (deg)
      - at least 45
-     - 62.8
-     - 60.9
-     - 64.6
-     - 62.5
-     - 71.2
+     - 62.8 / 63.4
+     - 61.0 / 61.7
+     - 64.6 / 64.7
+     - 62.6 / 63.3
+     - 71.2 / 69.2
    * - Reference gain margin (dB)
      - at least 10
-     - 16.6
-     - 17.2
-     - 16.5
-     - 17.3
-     - 17.2
+     - 16.6 / 16.8
+     - 17.2 / 17.4
+     - 16.5 / 16.7
+     - 17.3 / 17.5
+     - 17.3 / 17.5
 
-The rows ``post_gain_mismatch`` and ``post_supply_mismatch`` in the same run gave 7.70 to 8.62 dB and 1.90 to 2.05 mA over their 10 samples at ff_cold.
+The rows ``post_gain_mismatch`` and ``post_supply_mismatch`` in the same run gave 7.66 to 8.70 dB and 1.87 to 1.99 mA over their 10 samples at ff_cold.
 
-Over 20 samples at ff_cold (``signoff sim signoff/vga.toml post_ac --corner ff_cold --samples 20`` at commit f0f9b12) the gain ran from 7.70 to 8.62 dB (σ = 0.23 dB), the supply from 1.86 to 2.05 mA (σ = 0.055 mA) and the output level within 21.6 mV of 0.6 V.
+Over 20 samples at ff_cold (``signoff sim signoff/vga.toml post_ac --corner ff_cold --samples 20 --at vdd=1.71,1.8`` at commit 907fc6e) the gain ran from 7.66 to 8.70 dB (σ = 0.28 dB) at 1.8 V and from 7.71 to 8.70 dB at 1.71 V, the supply from 1.81 to 2.05 mA (σ = 0.061 mA) at 1.8 V, and the output level stayed within 30.4 mV of 0.6 V. At commit f0f9b12, with the followers in one common-centroid row and their bulk on ``VSS``, the gain had run from 7.70 to 8.62 dB (σ = 0.23 dB).
 
 Low supply
 ----------
@@ -447,7 +448,7 @@ After R and C extraction every row of the post amplifier holds at 1.71 V, where 
 Crossings
 ---------
 
-The crossings study runs the benches at the supply 5% low and high and at the crossed corners of the architecture (Verification, Crossings), listed in ``benches/crossings.toml``. The figures below are from ``tanvo sim post --bench post_ac --bench post_hd3 --corners benches/crossings.toml --cells build/rc/vga_post.spice`` and ``tanvo loop post`` with the same options, on the R and C extraction of commit 93bc865, outside CI.
+The crossings study runs the benches at the supply 5% low and high and at the crossed corners of the architecture (Verification, Crossings), listed in ``benches/crossings.toml``. The figures below are from ``tanvo sim post --bench post_ac --bench post_hd3 --corners benches/crossings.toml --cells build/rc/vga_post.spice`` and ``tanvo loop post`` with the same options, on the R and C extraction of commit 907fc6e, outside CI. Runs on an extracted netlist take the sign-off's ngspice options, and at the five corners at 1.71 V they give the sign-off's figures.
 
 .. list-table::
    :header-rows: 1
@@ -463,146 +464,146 @@ The crossings study runs the benches at the supply 5% low and high and at the cr
      - Reference margins (deg / dB)
    * - tt, 1.71 V
      - 8.84
-     - 436
-     - 49.8
+     - 423
+     - 49.9
      - -54.3
      - 7.4
-     - 1.71
-     - 60.4 / 14.3
+     - 1.72
+     - 60.2 / 14.2
      - 63.4 / 16.8
    * - ss_cold, 1.71 V
-     - 8.83
-     - 484
+     - 8.84
+     - 470
      - 43.6
      - -54.5
-     - 54.6
-     - 1.57
-     - 58.7 / 14.0
+     - 54.7
+     - 1.56
+     - 58.6 / 13.9
      - 61.7 / 17.4
    * - ss_hot, 1.71 V
      - 8.89
-     - 342
-     - 46.8
+     - 331
+     - 46.9
      - -50.6
      - 1.7
-     - 1.57
-     - 58.0 / 13.1
+     - 1.56
+     - 57.8 / 13.0
      - 64.7 / 16.7
    * - ff_cold, 1.71 V
-     - 8.28
-     - 537
+     - 8.29
+     - 522
      - 55.1
-     - -58.4
-     - 9.3
-     - 1.90
-     - 63.7 / 15.9
+     - -58.5
+     - 9.1
+     - 1.91
+     - 63.6 / 15.9
      - 63.3 / 17.4
    * - ff_hot, 1.71 V
      - 8.47
-     - 393
-     - 55.8
+     - 382
+     - 55.9
      - -50.5
      - 58.3
-     - 1.93
-     - 63.0 / 14.9
+     - 1.91
+     - 62.8 / 14.8
      - 69.2 / 17.5
    * - ss_cold, 1.89 V
      - 8.83
-     - 499
-     - 43.4
+     - 482
+     - 43.5
      - -55.9
-     - 51.2
-     - 1.62
-     - 58.6 / 14.1
+     - 50.6
+     - 1.63
+     - 58.5 / 14.1
      - 60.4 / 17.1
    * - ff_hot, 1.89 V
-     - 8.31
-     - 425
+     - 8.30
+     - 413
      - 55.8
-     - -47.05
+     - -47.06
      - 63.3
-     - 2.15
-     - 62.2 / 14.9
+     - 2.16
+     - 62.1 / 14.9
      - 74.5 / 17.2
    * - sf, -40 °C
      - 8.69
-     - 508
+     - 493
      - 49.8
-     - -54.6
+     - -54.7
      - 0.2
      - 1.76
-     - 60.7 / 14.9
+     - 60.6 / 14.8
      - 61.6 / 17.6
    * - sf, 125 °C
      - 8.68
-     - 368
-     - 51.3
-     - -48.9
+     - 357
+     - 51.4
+     - -49.0
      - 50.6
-     - 1.75
-     - 59.8 / 13.9
+     - 1.76
+     - 59.7 / 13.8
      - 64.2 / 16.6
    * - fs, -40 °C
-     - 8.80
-     - 515
+     - 8.81
+     - 501
      - 49.1
-     - -58.5
-     - 51.8
+     - -58.6
+     - 51.9
      - 1.72
-     - 61.0 / 14.9
-     - 61.9 / 16.6
+     - 60.9 / 14.8
+     - 61.9 / 16.7
    * - fs, 125 °C
      - 9.06
-     - 389
+     - 378
      - 49.9
-     - -53.1
+     - -53.2
      - 4.1
-     - 1.90
-     - 59.7 / 13.8
-     - 78.9 / 18.0
+     - 1.89
+     - 59.6 / 13.7
+     - 78.9 / 18.1
    * - ss, -40 °C, low R and C
      - 8.64
-     - 534
+     - 520
      - 51.8
      - -57.8
-     - 58.6
+     - 58.8
      - 2.02
-     - 63.5 / 15.8
-     - 64.3 / 18.8
+     - 63.4 / 15.7
+     - 64.3 / 18.9
    * - ss, 125 °C, low R and C
      - 8.69
-     - 398
-     - 52.8
+     - 387
+     - 52.9
      - -51.3
      - 9.0
-     - 2.02
-     - 63.0 / 15.0
+     - 2.01
+     - 62.8 / 14.9
      - 67.6 / 17.9
    * - ff, -40 °C, high R and C
      - 8.45
-     - 507
-     - 46.7
-     - -55.5
+     - 490
+     - 46.8
+     - -55.6
      - 19.5
-     - 1.52
-     - 58.8 / 14.3
+     - 1.53
+     - 58.7 / 14.2
      - 59.1 / 15.8
    * - ff, 125 °C, high R and C
      - 8.48
-     - 370
-     - 48.7
-     - -49.4
+     - 358
+     - 48.9
+     - -49.5
      - 69.1
-     - 1.63
-     - 57.3 / 13.1
+     - 1.64
+     - 57.2 / 13.0
      - 68.8 / 16.0
 
-Every row holds at every crossing. The least margin is HD3 at ff_hot and 1.89 V, -47.05 dBc against -47 dBc, where the stage common mode rises with VDD to 1.26 V while the CMFB holds the gain stage's level, so the input pair's drain comes nearest its source. This is the edge that case P5 of the design review finds with an input common mode 50 mV high.
+Every row holds at every crossing. The least margin is HD3 at ff_hot and 1.89 V, -47.06 dBc against -47 dBc, where the stage common mode rises with VDD to 1.26 V while the CMFB holds the gain stage's level, so the input pair's drain comes nearest its source. Under mismatch there 11 of 20 samples miss the row, down to -45.6 dBc (see the design review, case V2), and an input common mode 50 mV high reaches the same edge at 1.8 V (cases P5 and V1). Both are listed under the crossings study in ``signoff/pending``.
 
 The split
 ---------
 
-The measured window of 8.15 to 8.55 dB after extraction keeps the architecture's split (Budgets, Gain). At the lowest code the two stages must bring the chain to 0 dB with the post amplifier at its highest, 8.55 dB, so each needs -4.3 dB or less against its -5.0 dB row. At the highest code they must reach 40 dB with the post amplifier at 8.15 dB, so each needs 15.9 dB or more against its 16.5 dB row. The input capacitance of at most 56.2 fF stays within the 60 fF that stage 2's bandwidth budget assumes, and the supply of at most 2.03 mA leaves 0.85 mA of the post amplifier's 2.88 mA. The supply is lower than with capacitance alone (2.36 mA), because the tails' and sinks' sources sit up to 25 mV above the ``VSS`` pin and carry less than their ratio to ``MND`` (see Extraction, Drop along the supplies).
+The measured window of 8.25 to 8.89 dB after extraction, over both supplies, keeps the architecture's split (Budgets, Gain). At the lowest code the two stages must bring the chain to 0 dB with the post amplifier at its highest, 8.89 dB, so each needs -4.45 dB or less against its -5.0 dB row. At the highest code they must reach 40 dB with the post amplifier at 8.25 dB, so each needs 15.9 dB or more against its 16.5 dB row. The input capacitance of at most 55.9 fF stays within the 60 fF that stage 2's bandwidth budget assumes, and the supply of at most 2.02 mA leaves 0.86 mA of the post amplifier's 2.88 mA. The supply is lower than with capacitance alone (2.36 mA), because the tails' and sinks' sources sit up to 25 mV above the ``VSS`` pin and carry less than their ratio to ``MND`` (see Extraction, Drop along the supplies).
 
 Layout
 ------

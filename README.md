@@ -58,21 +58,21 @@ The second runs the tests:
 
 ## Sign-off time on two cores
 
-At commit 243dded, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 19 min 13 s, of which the benches on the R and C extractions of stage 1 and the post amplifier took 1105 s. At commit 1c822ef, the first on the R and C extraction and with the benches in their earlier form, it took 65 min 28 s, over the CI budget of 60 minutes. At commit 29fa9a0, on capacitance alone, it took 33 min 17 s.
+At commit 93bc865, in a fresh clone with an empty HOME, `taskset -c 0,1 .ci/run` took 22 min 17 s, of which the benches on the R and C extractions of stage 1 and the post amplifier took 1281 s. The post amplifier's rows at 1.71 V added about 2 minutes to the 19 min 13 s of commit 243dded. At commit 1c822ef, the first on the R and C extraction and with the benches in their earlier form, it took 65 min 28 s, over the CI budget of 60 minutes. At commit 29fa9a0, on capacitance alone, it took 33 min 17 s.
 
-The table gives the seconds of each bench's run at each corner in that run at 243dded, from the times of each run's files in `build/signoff/vga/spec`. Each ngspice run has one thread and two runs share the two cores, so these are CPU seconds. The last column gives the mismatch samples and their seconds together.
+The table gives the seconds of each bench's run at each corner in that run at 93bc865, from the times of each run's files in `build/signoff/vga/spec`. Each ngspice run has one thread and two runs share the two cores, so these are CPU seconds. Where two figures are given, the second is at 1.71 V. The last column gives the mismatch samples and their seconds together.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Mismatch samples |
 |---|---|---|---|---|---|---|
-| `stage1_ac` | 53 | 58 | 38 | 53 | 49 | |
-| `stage1_ends` | | | | | | 10 at tt, 37 s; 10 at ss_cold, 42 s |
-| `stage1_hd3` | 130 | 129 | 102 | 125 | 107 | |
-| `stage1_step` | 60 | 61 | 52 | 82 | 59 | |
-| `stage1_codestep` | 6 | 5 | 4 | 5 | 4 | |
-| `stage1_law` | 40 | 42 | 29 | 31 | 25 | |
-| `stage1_loop` | 102 | 101 | 70 | 78 | 60 | |
-| `post_ac` | 3 | 6 | 5 | 4 | 5 | 10 at ff_cold, 63 s |
-| `post_hd3` | 35 | 40 | 40 | 37 | 31 | |
-| `post_loop` | 22 | 17 | 16 | 17 | 21 | |
+| `stage1_ac` | 52 | 55 | 35 | 42 | 34 | |
+| `stage1_ends` | | | | | | 10 at tt, 39 s; 10 at ss_cold, 40 s |
+| `stage1_hd3` | 109 | 122 | 94 | 114 | 99 | |
+| `stage1_step` | 70 | 70 | 52 | 61 | 57 | |
+| `stage1_codestep` | 7 | 6 | 6 | 5 | 6 | |
+| `stage1_law` | 37 | 38 | 27 | 36 | 26 | |
+| `stage1_loop` | 86 | 94 | 69 | 87 | 79 | |
+| `post_ac` | 7 / 6 | 3 / 5 | 3 / 5 | 6 / 5 | 7 / 6 | 10 at ff_cold, 66 s |
+| `post_hd3` | 40 / 41 | 39 / 42 | 38 / 40 | 45 / 42 | 48 / 42 | |
+| `post_loop` | 24 / 20 | 25 / 18 | 19 / 25 | 26 / 27 | 28 / 24 | |
 
 The transient benches were shortened for this budget. Their comparisons with the earlier forms are in the descriptions of stage 1 (HD3 near 0 dB, Common-mode steps) and of the post amplifier (Benches).
