@@ -394,26 +394,21 @@ def main(argv=None):
     parser.add_argument("--most-neighbours", type=int, default=MOST_NEIGHBOURS, metavar="N")
     parser.add_argument("--wells", type=Path, help="the layout's isolated p-wells, whose junctions are added")
     arguments = parser.parse_args(argv)
+    source = arguments.extracted
     try:
         extraction = read(arguments.extracted.read_text())
         lumped = read(arguments.lumped.read_text())
         limits = {"most_neighbours": 0 if arguments.keep_nodes else arguments.most_neighbours}
         reduced, count, largest = reduce(extraction, lumped, arguments.supplies, not arguments.keep_supplies, **limits)
+        if arguments.wells:
+            source = arguments.wells
+            reduced.junctions = wells(arguments.wells.read_text(), reduced.ports)
     except OSError as error:
         print(f"cannot read {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
     except ParasiticsError as error:
-        print(f"{arguments.extracted}: {error}", file=sys.stderr)
+        print(f"{source}: {error}", file=sys.stderr)
         return 1
-    if arguments.wells:
-        try:
-            reduced.junctions = wells(arguments.wells.read_text(), reduced.ports)
-        except OSError as error:
-            print(f"cannot read {error.filename}: {error.strerror}", file=sys.stderr)
-            return 1
-        except ParasiticsError as error:
-            print(f"{arguments.wells}: {error}", file=sys.stderr)
-            return 1
 
     what = "Magic's R and C extraction"
     if not arguments.keep_supplies:

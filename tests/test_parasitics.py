@@ -210,3 +210,13 @@ def test_command_fails_on_a_missing_wells_file(tmp_path, capsys):
     )
     assert status == 1 and "cannot read" in capsys.readouterr().err
     assert not output.exists()
+
+
+def test_command_names_a_garbled_wells_file(tmp_path, capsys):
+    garbled = tmp_path / "pair.wells"
+    garbled.write_text("OUT VDD 12.5\n")
+    status = parasitics.main(
+        [str(CASES / "resistance.spice"), str(CASES / "lumped.spice"), "pair", str(tmp_path / "pair.spice"),
+         "--supplies", "VDD", "VSS", "--wells", str(garbled)]
+    )
+    assert status == 1 and f"{garbled}: line 1: cannot read" in capsys.readouterr().err
