@@ -397,7 +397,7 @@ Over 20 samples at ff_cold (``signoff sim signoff/vga.toml post_ac --corner ff_c
 Low supply
 ----------
 
-At 1.71 V the stage common mode follows VDD from its resistor string, to 1.14 V, and ``VOCM`` does not, as the top level will supply them (architecture, Bias and references). The benches take both so, through ``vcm`` and ``vocm`` in ``benches/post_sources.inc``. The CMFB holds the mean of the gain stage's level and the output level from ground, so the whole drop of VDD comes off the PMOS sources ``MPA``/``MPB``. As signed off at commit c6d0383, with the followers' bulk on ``VSS``, the sources kept 0.47 V at ss_cold and 1.71 V at rest (``post_op``), and at the swing peak they came near the edge of saturation.
+At 1.71 V the stage common mode follows VDD from its resistor string, to 1.14 V, and ``VOCM`` does not, as the top level will supply them (architecture, Bias and references). The benches take both so, through ``vcm`` and ``vocm`` in ``benches/post_sources.inc``. The CMFB holds the mean of the gain stage's level and the output level from ground, so the whole drop of VDD comes off the PMOS sources ``MPA``/``MPB``. As signed off at commit c6d0383, with the followers' bulk on ``VSS``, the sources kept 0.47 V at ss_cold and 1.71 V at rest (``post_op``). Less the 0.275 V peak of the swing, that leaves them roughly 65 mV beyond a VDSAT of 0.13 V, against about 150 mV at 1.8 V.
 
 Each lever below was applied alone to a copy of the schematic of commit c6d0383 and run through the ``post_ac`` and ``post_hd3`` benches at both supplies and the five locked corners. The bandwidths are schematic figures, which the R and C extraction takes down by about 40% at ss_hot.
 
