@@ -853,7 +853,7 @@ Open rows
 
 Each missed row stands in the pending list with its best figure. They point at the stage sizing search.
 
-- Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 3.0 dB above its row. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as at commit 5f46ba7, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
+- Gain at the lowest setting and HD3 at the cold corners. The follower sinks sit in triode at the lowest settings at the cold corners (review finding R1), so the loads act as weak diodes there, and the gain is 3.0 dB above its row. At ss_cold this alone fails the VGA's HD3 row of -40 dBc, since 1 Vpp at 0 dB gain puts the same 0.5 V peak on the stage's input. Runs of the ac and hd3 benches on the schematic with the followers and the replica follower changed to ``nfet_01v8_lvt``, other sizes as at commit 5f46ba7, put the sinks in saturation. The gain at the lowest setting was then -5.3 to -7.5 dB and HD3 at the lowest setting -50.9 dBc at ss_cold, but the stage peaked by 2.3 to 4.5 dB at the lowest settings, where the source-node capacitance of the degenerated pair, most of it the tails' drains, lifts the gain above 1 GHz. A longer degeneration (4.5 µm) met the gain row on the schematic and moved HD3 at ss_cold to -39 dBc, with 2.3 dB of peaking at ss_hot.
 - Gain at the highest setting at ff_hot. The wiring of ``SA`` and ``SB`` costs about 0.6 dB at tt, and a 30 µm bypass in place of 24 µm gave 16.44 dB as well, with 0.83 dB of peaking at ss_hot, in a sign-off run of ``stage1_ac`` before ``CLM``.
 - Bandwidth at the highest setting. The gain-bandwidth product after R and C extraction at ss_hot is about 3.0 GHz (17.46 dB at 398 MHz). 480 MHz needs 3.6 GHz at that gain, or 3.2 GHz if the gain at ss_hot were brought down to the row's 16.5 dB, which ff_hot's 16.44 dB, already below the row, does not allow without a change in the corner spread. The extracted stage is slower than its schematic (604 MHz there), through the wiring on each output and the junctions of the drawn fingers and dummies.
 - HD3 at tt. The level amplifier at a quarter of its first current costs about 4 dB (see Common-mode loop gain).
